@@ -5,11 +5,11 @@ dolf stability: differential and common-mode loop phase margin by Tian probes at
 * the top cell with the op-amp outputs cut for the probes, wired as spice/dolf.sp
 .subckt dolf_cut VDD VSS INP INN OUTP OUTN DRIVEP DRIVEN VTUNE IBIAS RANGE EN
 
-xbias VDD VSS IBIAS EN PBIAS NBIAS PCAS NCAS dolf_bias
+xbias VDD VSS IBIAS EN PBIAS NBIAS PCAS NCAS ENB dolf_bias
 xswitch VDD VSS VTUNE RANGE VGA VGB dolf_range_switch
 xres INP INN XP XN SP SN OUTP OUTN VGA VGB VSS dolf_resistors
-xopamp VDD VSS SP SN DRIVEP DRIVEN CMC PBIAS NBIAS PCAS NCAS dolf_opamp
-xcmfb VDD VSS OUTP OUTN INP INN CMC PBIAS dolf_cmfb
+xopamp VDD VSS SP SN DRIVEP DRIVEN CMC PBIAS NBIAS PCAS NCAS ENB dolf_opamp
+xcmfb VDD VSS OUTP OUTN INP INN CMC PBIAS ENB dolf_cmfb
 
 * c1 9 pF, bottom plate on vss
 xc1p XP VSS sky130_fd_pr__cap_mim_m3_1 w=67.08 l=67.08

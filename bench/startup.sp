@@ -11,11 +11,11 @@ iref mref 0 10u
 xmref mref mref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmout ibias mref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-xbias vdd 0 ibias en pbias nbias pcas ncas dolf_bias
+xbias vdd 0 ibias en pbias nbias pcas ncas enb dolf_bias
 
 * gate loads of the op-amp and cmfb
-xloadpb vdd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=720 l=1 nf=90 ad=208.8 as=208.8 pd=1492.2 ps=1492.2 $ 90 pbias units
-xloadnb 0 nbias 0 0 sky130_fd_pr__nfet_01v8 w=100 l=1 nf=50 ad=29 as=29 pd=229 ps=229 $ 50 nbias units
+xloadpb vdd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=896 l=1 nf=112 ad=259.8 as=259.8 pd=1857 ps=1857 $ 112 pbias units
+xloadnb 0 nbias 0 0 sky130_fd_pr__nfet_01v8 w=200 l=2 nf=50 ad=58 as=58 pd=429 ps=429 $ 50 nbias units
 xloadpc vdd pcas vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=20 ad=46.4 as=46.4 pd=331.6 ps=331.6 $ 20 pcas cascodes
 xloadnc 0 ncas 0 0 sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=20 ad=11.6 as=11.6 pd=91.6 ps=91.6 $ 20 ncas cascodes
 

@@ -1,4 +1,4 @@
-.subckt dolf_bias VDD VSS IBIAS EN PBIAS NBIAS PCAS NCAS
+.subckt dolf_bias VDD VSS IBIAS EN PBIAS NBIAS PCAS NCAS ENB
 
 * enable inverter
 xinvn ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -6,11 +6,11 @@ xinvp ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=
 
 * nbias from the ibias pin
 * power-down opens the diode's gate connection rather than its drain, so no switch drop sits between the diode and its mirrors.
-xndiode IBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the nbias unit
+xndiode IBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the nbias unit
 xdiodesw IBIAS EN NBIAS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ lvt, still on at 0.8 V source and ss cold
 
 * pbias master
-xpmirror PBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ 4 units, slews the pbias load in time
+xpmirror PBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ 4 units, slews the pbias load in time
 xpdiode PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32 $ 4 pbias units
 
 * beta multiplier

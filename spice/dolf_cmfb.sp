@@ -1,4 +1,4 @@
-.subckt dolf_cmfb VDD VSS OUTP OUTN INP INN CMC PBIAS
+.subckt dolf_cmfb VDD VSS OUTP OUTN INP INN CMC PBIAS ENB
 
 * fast path, diode-loaded dda
 xtail1 TA PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1 nf=3 ad=6.96 as=6.96 pd=49.7 ps=49.7 $ 30 uA, three pbias units
@@ -11,14 +11,19 @@ xdiode CMC CMC VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=1.16 as=1.16 pd=9
 xload DUMP DUMP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 
 * slow path, an integrating dda that trims the diode current until the output common mode equals the input's
-xstail1 SA PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 10 uA
-xstail2 SB PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 10 uA
-xssense1 MIRROR OUTP SA SA sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2
-xsref1 TRIM INP SA SA sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2
-xssense2 MIRROR OUTN SB SB sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2
-xsref2 TRIM INN SB SB sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2
-xmirror MIRROR MIRROR VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmirout TRIM MIRROR VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xstail1 SA PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA, half a pbias unit, slows the trim loop for the common-mode phase margin
+xstail2 SB PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xssense1 MIRROR OUTP SA SA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ w/l 2 lifts sa, so the pairs stay saturated at ff hot
+xsref1 TRIM INP SA SA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xssense2 MIRROR OUTN SB SB sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsref2 TRIM INN SB SB sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmirror MIRROR MIRROR VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ w/l 4 keeps mirror near 0.6 V
+xmirout TRIM MIRROR VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 xcint TRIM VSS sky130_fd_pr__cap_mim_m3_1 w=55 l=55 $ 6 pF keeps the integrator zero a decade under the 10 MHz crossover
-xsteal CMC TRIM VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low gm, trims the diode's share of the fast dda current
+xsteal CMC TRIM VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ w/l of the mirror, so trim rests near the mirror voltage with both slow pairs saturated
+
+* power-down preset
+* trim rests near its working point, so wake-up does not wait for the slow path to charge 6 pF from 0 V.
+* outp floats at the input common mode in power-down, which is within 0.15 V of trim at every corner.
+xpreset TRIM ENB OUTP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends
