@@ -2,9 +2,11 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/dolf.toml
 DRAWN := dolf_opamp dolf_cmfb dolf_resistors
+CROSSINGS := ss_cold_low_rc ss_hot_low_rc ff_hot_low_vdd ff_cold_high_rc tt_low_vdd tt_high_vdd
+CROSSING_BENCHES := coverage thd stability wakeup startup power
 RESPONSE_LOG := build/signoff/dolf.sim.function/spec/function/tt/command.log
 
-.PHONY: setup test typical plots layout clean
+.PHONY: setup test typical plots layout crossings clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -28,6 +30,12 @@ layout: $(DRAWN:%=build/gds/%.gds)
 build/gds/%.gds: layout/%.py layout/devices.py
 	@mkdir -p build/gds
 	$(KLAYOUT_PYTHON) layout/$*.py $@
+
+crossings: layout
+	@mkdir -p build/crossings
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  signoff sim crossings/dolf_crossings.toml $$bench --corner $$corner --samples 0 --out build/crossings/$$bench.$$corner; \
+	done; done 2>&1 | tee build/crossings/crossings.log
 
 clean:
 	rm -rf build

@@ -1,4 +1,5 @@
-"""The whole filter from power-up, low range tuned to 4 MHz: gain at 1 MHz and attenuation at 20 MHz in one transient."""
+"""The whole filter from power-up, low range tuned to 4 MHz: gain at 1 MHz and attenuation at 20 MHz in one transient,
+and the stopband floor at 50 and 100 MHz from the tuning run's AC response."""
 
 import numpy as np
 
@@ -31,7 +32,7 @@ wrdata function.txt v(outp)-v(outn) v(inp)-v(inn) (v(outp)+v(outn))/2
 
 def main():
     corner = runner.Corner()
-    vtune, reached, _ = tuning.tune(corner, 0, CUTOFF, "tune_low")
+    vtune, reached, (freq, gain) = tuning.tune(corner, 0, CUTOFF, "tune_low")
     runner.note(f"low range at {reached / 1e6:.3f} MHz with vtune {vtune:.4f} V")
     runner.simulate(corner, "function", body(vtune), top=False)
     data = measure.read_wrdata(corner.folder / "function.txt", 4)
@@ -44,6 +45,9 @@ def main():
     runner.figure("passband_db", passband)
     runner.figure("stopband_db", stopband)
     runner.figure("output_cm_v", float(np.mean(common[time > STOP_TIME - WINDOW])))
+    for floor in (50e6, 100e6):
+        attenuation = measure.gain_db(freq, gain, PASS) - measure.gain_db(freq, gain, floor)
+        runner.figure(f"stopband_{floor / 1e6:.0f}_db", attenuation)
 
 
 if __name__ == "__main__":

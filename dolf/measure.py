@@ -320,3 +320,26 @@ def settle_time(time, value, start, tolerance):
     if settled > start + 0.9 * (time[-1] - start):
         raise ValueError("the value never settles inside the band before the last tenth of the run")
     return float(settled - start)
+
+
+def recovery_time(time, value, reference_time, reference, start, band):
+    """Time from start until value last differs from reference (another run, interpolated onto time) by more than
+    band, an absolute tolerance in the unit of value."""
+    time, value = _pair("time", time, "value", value)
+    reference_time, reference = _pair("reference_time", reference_time, "reference", reference)
+    start = _scalar("start", start)
+    band = _scalar("band", band)
+    if band <= 0:
+        raise ValueError(f"band must be positive, got {band:g}")
+    if not (time[0] <= start < time[-1] and reference_time[0] <= start < reference_time[-1]):
+        raise ValueError(f"start {start:g} s lies outside one of the runs")
+    later = min(time[-1], reference_time[-1])
+    keep = time <= later
+    time, value = time[keep], value[keep]
+    apart = np.nonzero((time >= start) & (np.abs(value - np.interp(time, reference_time, reference)) > band))[0]
+    if apart.size == 0:
+        return 0.0
+    rejoined = time[min(apart[-1] + 1, time.size - 1)]
+    if rejoined > start + 0.9 * (later - start):
+        raise ValueError("the two runs never rejoin before the last tenth of the shorter run")
+    return float(rejoined - start)

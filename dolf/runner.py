@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+CORNER_KEYS = {"CORNER", "PROCESS", "VDD", "TEMP", "SEED", "HEADER", "NETLIST", "DIR", "RES", "CAP", "HBT"}
 ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
                     r"unable to open|undefined parameter|could not find a valid modelname", re.I | re.M)
 
@@ -28,6 +29,12 @@ class Corner:
         self.folder = Path(os.environ["SIGNOFF_DIR"])
         self.header = os.environ["SIGNOFF_HEADER"]
         self.netlist = os.environ["SIGNOFF_NETLIST"]
+        # a row's at = {...} arrives as SIGNOFF_<NAME>; the decks take it as a .param after the fixture's default
+        self.params = {key[8:].lower(): value for key, value in os.environ.items()
+                       if key.startswith("SIGNOFF_") and key[8:] not in CORNER_KEYS}
+
+    def param(self, name, default):
+        return float(self.params.get(name, default))
 
 
 def simulate(corner, name, body, top=True):
@@ -36,7 +43,8 @@ def simulate(corner, name, body, top=True):
     if top:
         lines.append(f'.include "{ROOT}/spice/dolf.sp"')
     deck = corner.folder / f"{name}.sp"
-    deck.write_text("\n".join(lines) + "\n" + body.strip() + "\n.end\n")
+    overrides = "".join(f".param {name}={value}\n" for name, value in sorted(corner.params.items()))
+    deck.write_text("\n".join(lines) + "\n" + body.strip() + "\n" + overrides + ".end\n")
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (corner.folder / f"{name}.log").write_text(log)

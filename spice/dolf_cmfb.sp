@@ -13,17 +13,22 @@ xload DUMP DUMP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=1.16 as=1.16 pd=
 * slow path, an integrating dda that trims the diode current until the output common mode equals the input's
 xstail1 SA PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA, half a pbias unit, slows the trim loop for the common-mode phase margin
 xstail2 SB PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xssense1 MIRROR OUTP SA SA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ w/l 2 lifts sa, so the pairs stay saturated at ff hot
-xsref1 TRIM INP SA SA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xssense2 MIRROR OUTN SB SB sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsref2 TRIM INN SB SB sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xssense1 MIRROR OUTP SA SA sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ w/l 2 lifts sa, so the pairs stay saturated at ff hot; 32 um2 for the offset
+xsref1 TRIM INP SA SA sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xssense2 MIRROR OUTN SB SB sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsref2 TRIM INN SB SB sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmirror MIRROR MIRROR VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ w/l 4 keeps mirror near 0.6 V
 xmirout TRIM MIRROR VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
-xcint TRIM VSS sky130_fd_pr__cap_mim_m3_1 w=55 l=55 $ 6 pF keeps the integrator zero a decade under the 10 MHz crossover
 xsteal CMC TRIM VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ w/l of the mirror, so trim rests near the mirror voltage with both slow pairs saturated
 
-* power-down preset
-* trim rests near its working point, so wake-up does not wait for the slow path to charge 6 pF from 0 V.
-* outp floats at the input common mode in power-down, which is within 0.15 V of trim at every corner.
-xpreset TRIM ENB OUTP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* integrator capacitor in two halves
+* In power-down each half is preset to one output, and the outputs float at the two input pins, so joining the halves
+* at enable starts trim at the input common mode whatever the differential input.
+xcinta TRIM VSS sky130_fd_pr__cap_mim_m3_1 w=39 l=39 $ 3 pF each keeps the integrator zero a decade under the 10 MHz crossover
+xcintb TRIMB VSS sky130_fd_pr__cap_mim_m3_1 w=39 l=39
+xjoin TRIM EN TRIMB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpreseta TRIM ENB OUTP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpresetb TRIMB ENB OUTN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinvn EN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinvp EN ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.52 ps=2.52
 .ends

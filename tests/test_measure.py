@@ -380,3 +380,35 @@ def test_settle_time_rejects_a_run_that_never_settles():
         measure.settle_time(time, np.sin(time * 2e7) + (time == time[-1]) * 5, 0.0, 0.01)
     with pytest.raises(ValueError, match="outside the run"):
         measure.settle_time(time, np.ones_like(time), 2e-6, 0.01)
+
+
+def test_recovery_time_against_a_scaled_reference():
+    time = np.linspace(0, 10e-6, 10001)
+    reference = np.sin(2 * np.pi * 1e6 * time)
+    # a clipped run that rejoins the reference 1 us after the start, with a 1 mV error left
+    value = reference + np.where((time > 2e-6) & (time < 3e-6), 0.05, 0.001)
+    assert measure.recovery_time(time, value, time, reference, 2e-6, 0.002) == pytest.approx(1e-6, abs=2e-9)
+    # the reference on another grid, as a second ngspice run gives it
+    coarse = np.linspace(0, 10e-6, 7001)
+    assert measure.recovery_time(time, value, coarse, np.sin(2 * np.pi * 1e6 * coarse), 2e-6, 0.002) == \
+        pytest.approx(1e-6, abs=5e-9)
+
+
+def test_recovery_time_band_is_absolute_and_sided_both_ways():
+    time = np.linspace(0, 10e-6, 10001)
+    reference = np.zeros_like(time)
+    below = np.where((time > 1e-6) & (time < 4e-6), -0.003, 0.0)
+    assert measure.recovery_time(time, below, time, reference, 1e-6, 0.002) == pytest.approx(3e-6, abs=2e-9)
+    assert measure.recovery_time(time, below, time, reference, 1e-6, 0.004) == 0.0
+
+
+def test_recovery_time_rejects_runs_that_never_rejoin_and_bad_input():
+    time = np.linspace(0, 10e-6, 1001)
+    with pytest.raises(ValueError, match="never rejoin"):
+        measure.recovery_time(time, np.ones_like(time), time, np.zeros_like(time), 1e-6, 0.002)
+    with pytest.raises(ValueError, match="outside"):
+        measure.recovery_time(time, np.ones_like(time), time, np.ones_like(time), 20e-6, 0.002)
+    with pytest.raises(ValueError, match="positive"):
+        measure.recovery_time(time, np.ones_like(time), time, np.ones_like(time), 1e-6, 0.0)
+    with pytest.raises(ValueError):
+        measure.recovery_time(time, np.full_like(time, np.nan), time, np.ones_like(time), 1e-6, 0.002)

@@ -15,8 +15,8 @@ def test_stability_copy_of_the_top_cell_differs_only_at_the_cut():
     cut = subcircuit((ROOT / "bench/stability.sp").read_text(), "dolf_cut")
     assert len(top) == len(cut)
     differ = [(a, b) for a, b in zip(top, cut) if a != b]
-    assert differ == [("xopamp VDD VSS SP SN OUTP OUTN CMC PBIAS NBIAS PCAS NCAS dolf_opamp",
-                       "xopamp VDD VSS SP SN DRIVEP DRIVEN CMC PBIAS NBIAS PCAS NCAS dolf_opamp")]
+    assert differ == [("xopamp VDD VSS SP SN OUTP OUTN CMC PBIAS NBIAS PCAS NCAS ENB dolf_opamp",
+                       "xopamp VDD VSS SP SN DRIVEP DRIVEN CMC PBIAS NBIAS PCAS NCAS ENB dolf_opamp")]
 
 
 def test_every_mosfet_has_junction_geometry():

@@ -1,0 +1,18 @@
+dolf offset: output common mode against the input's, and the differential output offset, at dc
+.include fixture.sp
+
+vinp sigp 0 dc {vicm}
+vinn sign 0 dc {vicm}
+
+.control
+save outp outn inp inn
+tran 10n 10u
+meas tran outp_v avg v(outp) from=9u to=10u
+meas tran outn_v avg v(outn) from=9u to=10u
+meas tran inp_v avg v(inp) from=9u to=10u
+meas tran inn_v avg v(inn) from=9u to=10u
+let cm_offset_mv = ((outp_v + outn_v) - (inp_v + inn_v)) / 2 * 1e3
+let dm_offset_mv = (outp_v - outn_v) * 1e3
+print cm_offset_mv dm_offset_mv
+.endc
+.end
