@@ -5,19 +5,26 @@ DRAWN := dolf_opamp dolf_cmfb dolf_resistors
 CROSSINGS := ss_cold_low_rc ss_hot_low_rc ff_hot_low_vdd ff_cold_high_rc tt_low_vdd tt_high_vdd
 CROSSING_BENCHES := coverage thd stability wakeup startup power
 RESPONSE_LOG := build/signoff/dolf.sim.function/spec/function/tt/command.log
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test typical plots layout crossings clean
+.PHONY: setup deps test typical plots layout crossings clean
 
 setup:
-	$(PYTHON) -m pip install --quiet -r requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-test:
+# what a fresh machine lacks: ngspice from the distribution, the Python packages; signoff must be installed already
+deps: setup
+	@command -v ngspice >/dev/null || { apt-get update -qq && apt-get install -y -qq ngspice; }
+	@command -v signoff >/dev/null || { echo "error: the signoff command is not installed on this machine" >&2; exit 1; }
+
+# every configuration runs whole; a failed one fails the target after the others have run
+test: deps layout
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
-	@echo "signoff/pending:"
-	@cat signoff/pending
+	@failed=""; for config in $(CONFIGS); do signoff run $$config || failed="$$failed $$config"; done; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	if [ -n "$$failed" ]; then echo "failed:$$failed" >&2; exit 1; fi
 
-typical:
+typical: deps
 	signoff sim $(CONFIG) function --corner tt
 	@cat $(RESPONSE_LOG)
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who saw only the requirements and the plan. Each row below is a failing case that they showed, how the plan or the circuit answers it, and the bench or run that covers it. Rows 10 and 11 come from a second reading of the plan and the specification.
+The plan was reviewed before design work by reviewers who saw only the requirements and the plan. Each row below is a failing case that they showed, how the plan or the circuit answers it, and the bench or run that covers it. Rows 10 and 11 come from a second reading of the plan and the specification. Rows 12 to 20 come from the review of the first circuit, which ran copies of the landed schematic.
 
 .. list-table::
    :header-rows: 1
@@ -67,6 +67,51 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - high
      - The input common-mode tolerance is narrowed to +-10 mV, which the 5% coverage margin absorbs. The tops at 0.61 V are 4.64 and 7.31 MHz.
      - rows coverage_low_top_input_cm_high and coverage_high_top_input_cm_high in signoff/dolf.toml (ss_hot, input common mode 0.61 V)
+   * - 12
+     - The dynamic range at the range bottoms missed 60 dB at ff_hot (59.43 dB low at 2.5 MHz, 59.64 dB high at 4 MHz). A per-device noise summary there gave 179.5 uV at the output, 141 uV from the resistors and 110 uV from the op-amp, of which 66 uV was NMOS flicker noise in the folding sinks, the CMC devices and the NMOS cascodes.
+     - high
+     - The folding sinks and the NBIAS unit went to L = 2 um at the same W/L and the tail to 450 uA. The CMFB's slow path, which sat in triode at ff_hot, was resized, and that lowered THD at the range bottoms as well. The op-amp's part at ff_hot is 95 uV (the 60 uV aim is not reached, because NMOS thermal noise at this bias is about 2.5 times 4kT gm), and the dynamic range of the schematic is at least 60.03 dB at every range end and corner (the low range's bottom at ff_cold, where THD sets it). Three attempts are recorded in doc/notes/dynamic_range.rst.
+     - dr bench at every corner; the noise summary in the note
+   * - 13
+     - The gate feed's THD gain depends on the gate lines' capacitance, which layout sets: 0.754% at ff_cold in the high range with 60 fF, 0.929% with 0.5 pF, 1.096% with 1 pF.
+     - high
+     - Each drawn gate line carries at most 0.3 pF of wire capacitance, on high metal, with no grounded shield beside it. The budget is stated in the resistor array's note and checked on its extraction.
+     - thd bench on the extracted core
+   * - 14
+     - Coverage after extraction. 0.3 pF at X and 0.15 pF from OUT to S took the range tops at ss_hot to 4.448 and 7.034 MHz, and to 4.372 and 6.919 MHz with a 0.61 V input common mode.
+     - high
+     - Budgets of at most 2% of C1 at X (0.18 pF) and 3% of C2 between OUT and S (60 fF) are set in the notes of the resistor array and the op-amp and checked on their extractions.
+     - coverage rows on the extracted core, both input common modes
+   * - 15
+     - At enable VGA was kicked from 1.35 to 1.75 V and the differential output swung from -0.35 to +0.48 V before settling at 0.2 V. Wake-up met the row with a 20% margin that the drawn gate lines would take some of.
+     - medium
+     - The wakeup bench prints the gate kick and the output's overshoot of its step. The kick comes from the output common mode, which reaches VDD for about 0.1 us when PBIAS turns the output loads on before the first stage holds the drivers (doc/notes/wake_up.rst).
+     - wakeup bench at every corner and at the crossings
+   * - 16
+     - The stopband floors near -39 dB at 100 MHz, where feedthrough through the resistor network and the op-amp's falling gain take over from the biquad.
+     - low
+     - The function bench prints the attenuation at 50 and 100 MHz from its AC run, and the datasheet gives it.
+     - function bench; datasheet
+   * - 17
+     - bench/stability.sp repeated the Tian-probe algebra four times in 234 lines.
+     - low
+     - One probed fixture subcircuit instanced four times and one loop over the four tuning cases, 107 lines, with the same figures at ff_hot and ss_cold.
+     - stability bench
+   * - 18
+     - In power-down the class-A drivers conducted, so the input pins drove current through R1 and R2 into VSS (115 to 498 uA in the review's case) while VDD carried under 0.2 uA.
+     - medium
+     - Two switches on ENB hold the drivers' gates at VSS, so the outputs float at the input common mode. With 100 mV per side in the high range at VTUNE = VDD the input pins carried 55.9 to 71.3 uA before and carry under 0.01 uA now. The power bench prints it, with a row of the project's own at every corner.
+     - power bench (power_down_input)
+   * - 19
+     - The review read the kit's res_high_po as silent in .noise, so the 40 kohm gate feeds, the Miller-zero resistors and the bias resistors would make no noise there.
+     - low
+     - The combined models that the sign-off simulations load give res_high_po thermal noise in both its head and body, and every poly resistor appears in the per-device noise summary. The gate feeds add about 1e-4 uV at the differential output. Their phase modulation of the 1% THD tone is a large-signal effect that .noise cannot show, and the review's estimate of it (about 0.1 dB) stands in the dynamic range note.
+     - dr bench; doc/notes/dynamic_range.rst
+   * - 20
+     - Wake-up was set by the CMFB's integrator node TRIM climbing from about 6 mV to 0.86 V: 1.78 us at ss_cold with 400 mV differential and a 0.61 V input common mode.
+     - medium
+     - The integrator capacitor is split in two halves that power-down presets to the two outputs, and enable joins them, so TRIM starts at the input common mode. Wake-up is at most 1.30 us on the schematic at every corner with 200 and 400 mV differential at 0.59 and 0.61 V.
+     - wakeup bench (wakeup_margin, at most 1.6 us) at every corner and at the crossings
 
 Changes after design work
 -------------------------
@@ -96,3 +141,12 @@ reviewed as the plan was.
    * - Input common-mode tolerance +-10 mV instead of +-50 mV
      - finding 11
      - the two input common-mode rows
+   * - Folding sinks and the NBIAS unit at L = 2 um, tail at 450 uA
+     - flicker and thermal noise of the op-amp at the range bottoms (finding 12)
+     - dr and stability benches
+   * - CMFB slow path with W/L 4 mirror and steal device, W/L 2 pairs of 32 um2, 5 uA tails, and a split integrator capacitor preset from the outputs in power-down
+     - the slow path sat in triode at ff_hot, and wake-up waited for TRIM (findings 12 and 20)
+     - offset, function, stability and wakeup benches
+   * - ENB ports on the op-amp and the CMFB; the bias block exports ENB
+     - power-down isolation of the input pins and the integrator preset (findings 18 and 20)
+     - power and wakeup benches

@@ -25,3 +25,18 @@ takes part of the CMC diode's current, whose fast DDA now runs at 30 uA a side. 
 the 10 MHz common-mode crossover. The output common mode is now within 1 mV of the input's at every corner, the
 passband gain is within 0.12 dB, and the common-mode phase margin is at least 58 degrees (stability bench). Wake-up grew
 from 0.7 to 1.4 us at worst, inside the 2 us row.
+
+Slow path in triode at ff_hot
+-----------------------------
+
+When the folding sinks moved to L = 2 um, the output common mode sat 4.6 to 7 mV above the input's at ff_hot and the
+passband gain rose by 3%. At ff_hot the lvt pairs of the slow path run at only 0.4 V source-gate, so their common
+source sat near 1.0 V with the W/L 1 mirror holding MIRROR and TRIM near 0.8 V, and the pairs were in triode
+(0.17 to 0.20 V across them against 0.21 V saturation voltage). Their gain was then too low to hide a 27 mV difference
+between TRIM and MIRROR. The first circuit met its offset only because xsteal happened to need TRIM equal to MIRROR.
+
+The mirror and xsteal went to W/L 4, which puts MIRROR and TRIM near 0.6 V at ff_hot, and the slow pairs to W/L 2,
+which lifts their common source. Both pairs now keep 0.3 V or more across them at every corner. The stronger slow path
+cost common-mode phase margin (43 degrees at ff_hot with 10 uA tails and W/L 8 pairs), so its tails went to 5 uA, which
+gives 57.5 degrees. The pairs are 8 um by 4 um, so that mismatch moves the output common mode by at most 2.6 mV over the
+10 samples at tt (offset bench). The output common mode is within 1.1 mV of the input's at every corner.

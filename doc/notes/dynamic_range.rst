@@ -1,0 +1,120 @@
+Dynamic range at the range bottoms
+==================================
+
+Symptom
+-------
+
+The first circuit missed the 60 dB dynamic range rows at the bottom of both ranges at ff_hot, 59.43 dB in the low range
+at 2.5 MHz and 59.64 dB in the high range at 4 MHz (59.58 dB low at ff_cold), on the schematic, from
+``signoff sim signoff/dolf.toml dr --corner ff_hot``.
+
+Cause
+-----
+
+A per-device noise summary (``noise v(outp,outn) vinp dec 20 1k 50meg 1``, each device's total with its flicker and
+channel parts) at ff_hot, low range tuned to 2.5 MHz, gave 179.5 uV rms at the output. The resistors gave 141 uV, R3
+89.8 uV a side. Their part is set by the capacitors, not by R (it is close to the kT/C2 of the multiple-feedback
+topology), so only the op-amp's 110 uV could move. Of that, 66 uV was NMOS flicker noise (folding sinks 36 uV each, CMC
+devices 20, NMOS cascodes 19). The earlier note blamed the sinks' thermal noise alone. A separate deck at ff_hot shows
+why the thermal part is large as well: an nfet_01v8 of W/L 36 at 200 uA and 0.45 V makes 9.3 pA/rtHz, about 2.5 times
+4kT gm, while the lvt input pair is close to 2/3 of 4kT gm.
+
+The 1% THD level at the range bottoms turned out to depend on the CMFB as well. Its slow path sat in triode at ff_hot
+(doc/notes/cmfb_offset.rst), and with it repaired THD at 0.1 V peak per side fell from 0.753% to 0.586% in the low range
+and from 0.704% to 0.497% in the high range (ff_hot, an intermediate op-amp).
+
+Attempts
+--------
+
+Each attempt was a copy of the circuit with the change, run at ff_hot with the noise summary and the dr bench.
+Figures are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Output noise (op-amp part)
+     - Dynamic range at ff_hot, low bottom / high bottom
+     - Kept
+   * - first circuit
+     - 179.5 uV (110 uV)
+     - 59.43 / 59.64 dB
+     -
+   * - 1. folding sinks, CMC devices and the NBIAS unit at L = 2 um with the same W/L, NMOS cascodes at L = 1 um
+     - 174.2 uV (99.3 uV)
+     - not run (a 7 mV output common-mode offset appeared, see below)
+     - sinks only
+   * - 2. attempt 1 with the tail at 450 uA and the sinks at 23 units
+     - 170.0 uV (91.3 uV)
+     - 60.40 / 61.97 dB with the CMFB repaired and the CMC devices and NMOS cascodes at their first sizes
+     - yes
+   * - 3. attempt 1 with the tail at 500 uA and the class-A outputs cut from 250 to 175 uA, at equal power
+     - 168.0 uV (89.8 uV)
+     - 59.62 / 59.63 dB
+     - no
+
+Attempt 1 moved the CMC voltage that the op-amp needs, which pushed the CMFB's integrator off balance and showed that
+its slow path had no gain at ff_hot. That was repaired on its own. Attempt 3 had the least noise, but its weaker output
+stage raised THD at 0.1 V per side from 0.753% to 0.786% (low) and from 0.704% to 0.773% (high), so the 1% level fell
+and the dynamic range with it. With the CMC devices at L = 2 um the common-mode phase margin at ff_hot fell to 43
+degrees, and with the NMOS cascodes at L = 1 um the differential margin at ss_cold fell to 60 degrees, so both went
+back to their first sizes and only the sinks and the NBIAS unit kept L = 2 um.
+
+Result
+------
+
+The circuit as it stands (sinks and NBIAS unit at L = 2 um, tail at 450 uA, CMFB repaired) gives 171.7 uV at the output
+at ff_hot, 142.9 uV from the resistors and 95.1 uV from the op-amp. The op-amp's part misses the 60 uV aimed at: with
+every NMOS flicker part removed it would still be about 88 uV, because the sinks' thermal noise is tied to the folding
+node's headroom at ss_cold and the tail's current to the power limit. Supply power at tt is 2.154 mW.
+
+The dynamic range of the schematic is at least 60.03 dB at every range end and corner (the low range's bottom at
+ff_cold, where THD and not noise sets it: 122 uV at the output, 108 uV of it from the resistors) and 65.99 dB at tt,
+0.01 dB short of the 66 dB stretch row. The four figures per corner, from
+``signoff sim signoff/dolf.toml dr --corner CORNER``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - low, 2.5 MHz
+     - low, 4.5 MHz
+     - high, 4 MHz
+     - high, 7 MHz
+   * - tt
+     - 65.99 dB
+     - 72.29 dB
+     - 69.08 dB
+     - 71.92 dB
+   * - ss_hot
+     - 68.80 dB
+     - 71.35 dB
+     - 71.17 dB
+     - 71.00 dB
+   * - ss_cold
+     - 65.22 dB
+     - 66.27 dB
+     - 66.16 dB
+     - 66.82 dB
+   * - ff_hot
+     - 60.40 dB
+     - 70.09 dB
+     - 61.97 dB
+     - 68.90 dB
+   * - ff_cold
+     - 60.03 dB
+     - 71.77 dB
+     - 62.86 dB
+     - 71.47 dB
+
+A sweep of the gate feed at ff_cold (44, 55 and 66 um of res_high_po) moved THD at the low range's bottom by under 2%,
+so the feed stays at 40 kohm.
+
+Poly resistor noise
+-------------------
+
+The models that the sign-off simulations load (the kit's combined library) give res_high_po thermal noise in its head
+and body, so the 40 kohm gate feeds, the Miller-zero resistors and the bias resistors all appear in the noise summary.
+The gate feeds are common to both halves and add about 1e-4 uV at the differential output. Their phase modulation of
+the 1% THD tone (about 24 uV rms against a 160 uV floor, about 0.1 dB of dynamic range, a hand estimate of the first
+circuit's review) is a large-signal effect that .noise cannot show, so it is not in the figures.
