@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from dolf import measure
+from dolf import measure, parasitics
 
 CASES = Path(__file__).parent / "cases"
 
@@ -412,3 +412,33 @@ def test_recovery_time_rejects_runs_that_never_rejoin_and_bad_input():
         measure.recovery_time(time, np.ones_like(time), time, np.ones_like(time), 1e-6, 0.0)
     with pytest.raises(ValueError):
         measure.recovery_time(time, np.full_like(time, np.nan), time, np.ones_like(time), 1e-6, 0.002)
+
+
+# wire capacitance of an extracted cell
+
+def test_wire_capacitance_sums_per_net_and_pair():
+    per_net, per_pair = parasitics.wire_capacitance((CASES / "extracted.spice").read_text(), "cell")
+    assert per_net["A"] == pytest.approx(1.5e-16 + 2e-15 + 50e-18)
+    assert per_net["G"] == pytest.approx(0.25e-12)
+    assert per_pair[frozenset(("A", "VSS"))] == pytest.approx(2e-15)
+    assert per_pair[frozenset(("B", "A"))] == pytest.approx(1.5e-16 + 50e-18)
+    assert "other" not in per_net
+    assert parasitics.ports((CASES / "extracted.spice").read_text(), "cell") == ["A", "B", "G", "VSS"]
+
+
+def test_spice_values_with_suffixes():
+    assert parasitics.value("2.5f") == pytest.approx(2.5e-15)
+    assert parasitics.value("3meg") == pytest.approx(3e6)
+    assert parasitics.value("1e-12") == pytest.approx(1e-12)
+    assert parasitics.value("4pF") == pytest.approx(4e-12)
+    with pytest.raises(ValueError):
+        parasitics.value("1.5x")
+
+
+def test_wire_capacitance_rejects_a_missing_cell_or_garbled_value():
+    with pytest.raises(ValueError, match="no .subckt"):
+        parasitics.wire_capacitance((CASES / "extracted.spice").read_text(), "absent")
+    with pytest.raises(ValueError):
+        parasitics.wire_capacitance((CASES / "extracted_garbled.spice").read_text(), "cell")
+    with pytest.raises(ValueError, match="no .ends"):
+        parasitics.wire_capacitance(".subckt cell A B\nCw0 A B 1f\n", "cell")

@@ -1,0 +1,34 @@
+"""Wire capacitance of a drawn cell's budgeted nets and net pairs, read from the extracted netlist that signoff gives."""
+
+import os
+import sys
+
+from dolf import parasitics, runner
+
+# net: its figure; (net, net): their coupling's figure
+BUDGETS = {
+    "dolf_resistors": {"VGA": "vga_ff", "VGB": "vgb_ff", "XP": "xp_ff", "XN": "xn_ff",
+                       ("OUTN", "SP"): "outn_sp_ff", ("OUTP", "SN"): "outp_sn_ff"},
+    "dolf_opamp": {"INP": "inp_ff", "INN": "inn_ff", ("INP", "OUTN"): "inp_outn_ff", ("INN", "OUTP"): "inn_outp_ff"},
+    "dolf_cmfb": {"CMC": "cmc_ff"},
+}
+
+
+def main():
+    cell = sys.argv[1]
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not netlist:
+        raise runner.SimulationFailed("not run by signoff: SIGNOFF_NETLIST unset")
+    with open(netlist) as stream:
+        text = stream.read()
+    per_net, per_pair = parasitics.wire_capacitance(text, cell)
+    missing = {net for key in BUDGETS[cell] for net in (key if isinstance(key, tuple) else (key,))} - set(parasitics.ports(text, cell))
+    if missing:
+        raise runner.SimulationFailed(f"{cell}: no port named {', '.join(sorted(missing))} in {netlist}")
+    for key, name in BUDGETS[cell].items():
+        farads = per_pair.get(frozenset(key), 0.0) if isinstance(key, tuple) else per_net.get(key, 0.0)
+        runner.figure(name, farads * 1e15)
+
+
+if __name__ == "__main__":
+    runner.run_bench(main)

@@ -1,0 +1,69 @@
+"""Wire capacitance of the nets of an extracted cell, from the capacitors of its SPICE subcircuit."""
+
+import re
+from collections import defaultdict
+
+SUFFIXES = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[afpnumkgt])?f?$", re.I)
+
+
+def value(text):
+    """A SPICE number with an optional scale suffix (1.5f, 2e-15, 3meg)."""
+    match = NUMBER.match(text.strip())
+    if not match:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    number, suffix = match.groups()
+    return float(number) * (SUFFIXES[suffix.lower()] if suffix else 1.0)
+
+
+def ports(text, cell):
+    """The port names of one .subckt."""
+    for raw in text.split("\n"):
+        words = raw.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
+            return [word for word in words[2:] if "=" not in word]
+    raise ValueError(f"no .subckt {cell} in the netlist")
+
+
+def subcircuit_lines(text, cell):
+    """The element lines of one .subckt, with continuation lines joined and comments dropped."""
+    lines, inside, found = [], False, False
+    for raw in text.split("\n"):
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines and inside:
+            lines[-1] += " " + line[1:].strip()
+            continue
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
+            inside, found = True, True
+            continue
+        if inside and words[0].lower().startswith(".ends"):
+            inside = False
+            continue
+        if inside:
+            lines.append(line)
+    if not found:
+        raise ValueError(f"no .subckt {cell} in the netlist")
+    if inside:
+        raise ValueError(f".subckt {cell} has no .ends")
+    return lines
+
+
+def wire_capacitance(text, cell):
+    """Capacitance in F of every net to all others, and of every unordered pair of nets, from the C elements."""
+    per_net, per_pair = defaultdict(float), defaultdict(float)
+    for line in subcircuit_lines(text, cell):
+        words = line.split()
+        if not words[0][0] in "cC":
+            continue
+        if len(words) < 4:
+            raise ValueError(f"capacitor line without two nets and a value: {line!r}")
+        first, second, farads = words[1], words[2], value(words[3])
+        if farads < 0:
+            raise ValueError(f"negative capacitance: {line!r}")
+        per_net[first] += farads
+        per_net[second] += farads
+        per_pair[frozenset((first, second))] += farads
+    return dict(per_net), dict(per_pair)
