@@ -28,9 +28,10 @@ typical: deps
 	signoff sim $(CONFIG) function --corner tt
 	@cat $(RESPONSE_LOG)
 
-plots:
+plots: layout
 	signoff sim $(CONFIG) peaking --corner tt
 	$(PYTHON) doc/plots.py build/signoff/dolf.sim.peaking/spec/peaking/tt doc
+	$(KLAYOUT_PYTHON) doc/layout_plots.py build/gds doc $(DRAWN)
 
 layout: $(DRAWN:%=build/gds/%.gds)
 
