@@ -17,6 +17,9 @@ xopamp vdd 0 sp sn outp outn cmc pbias nbias pcas ncas enb dolf_opamp
 * dc feedback from each output to the opposite input, ac drive through large capacitors
 rfbp outn sp 1g
 rfbn outp sn 1g
+rtiep sp cm 1g
+rtien sn cm 1g
+.nodeset v(sp)=0.6 v(sn)=0.6 v(outp)=0.6 v(outn)=0.6
 cinp drivep sp 1
 cinn driven sn 1
 vdrivep drivep 0 dc 0.6 ac 0.5

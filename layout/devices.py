@@ -113,6 +113,22 @@ def via(drawing, lower, upper, x0, y0, x1, y1):
         cut_array(drawing, cut, bx0 + margin, by0 + margin, bx1 - margin, by1 - margin)
 
 
+def _gate_bar(drawing, first, last, bar0):
+    """The contacted poly bar over first..last with its bottom at bar0; returns its m1."""
+    bar = 2 * 0.08 + LICON
+    # a bar over one short finger is widened to hold its licon, and its li and m1 to their minimum areas
+    poly_grow = max(0.0, (bar - (last - first)) / 2)
+    metal_grow = max(0.0, (0.37 - (last - first)) / 2)
+    drawing.box("poly", first - poly_grow, bar0, last + poly_grow, bar0 + bar)
+    licon_y = bar0 + 0.08
+    drawing.box("npc", first - poly_grow - 0.02, licon_y - 0.1, last + poly_grow + 0.02, licon_y + LICON + 0.1)
+    cut_array(drawing, "licon", first - poly_grow + 0.08, licon_y, last + poly_grow - 0.08, licon_y + LICON)
+    drawing.box("li", first - metal_grow, licon_y, last + metal_grow, licon_y + LICON)
+    gate_m1 = drawing.box("m1", first - metal_grow, licon_y - 0.03, last + metal_grow, licon_y + LICON + 0.03)
+    cut_array(drawing, "mcon", first - poly_grow + 0.06, licon_y, last + poly_grow - 0.06, licon_y + LICON)
+    return gate_m1
+
+
 class Mos:
     """Terminal places of a drawn MOSFET row: strips[i] is the (x0, y0, x1, y1) of the m1 on the i-th source or
     drain, from the left; even strips are one terminal and odd strips the other. gate is the m1 gate bar."""
@@ -146,14 +162,7 @@ def mos(drawing, x, y, w, l, fingers, kind="n", lvt=False, gate_side="top"):
     for finger in range(fingers):
         gx = first + finger * (l + CONTACTED)
         drawing.box("poly", gx, far, gx + l, bar0 if gate_side == "top" else bar0 + bar)
-    drawing.box("poly", first, bar0, last, bar0 + bar)
-    licon_y = bar0 + 0.08
-    drawing.box("npc", first - 0.02, licon_y - 0.1, last + 0.02, licon_y + LICON + 0.1)
-    cut_array(drawing, "licon", first + 0.08, licon_y, last - 0.08, licon_y + LICON)
-    drawing.box("li", first, licon_y, last, licon_y + LICON)
-    gate_m1 = (first, licon_y - 0.03, last, licon_y + LICON + 0.03)
-    drawing.box("m1", *gate_m1)
-    cut_array(drawing, "mcon", first + 0.06, licon_y, last - 0.06, licon_y + LICON)
+    gate_m1 = _gate_bar(drawing, first, last, bar0)
 
     if lvt:
         drawing.box("lvtn", first - LVTN_ENCLOSURE, y - LVTN_ENCLOSURE, last + LVTN_ENCLOSURE, y + w + LVTN_ENCLOSURE)
@@ -168,6 +177,69 @@ def mos(drawing, x, y, w, l, fingers, kind="n", lvt=False, gate_side="top"):
         cut_array(drawing, "mcon", centre - LICON / 2, y + 0.08, centre + LICON / 2, y + w - 0.08)
         strips.append(drawing.box("m1", centre - 0.13, y + 0.02, centre + 0.13, y + w - 0.02))
     return Mos(strips, gate_m1, diff)
+
+
+def mos_split(drawing, x, y, w, l, gates, kind="n", lvt=False, bare=False):
+    """A row like mos whose fingers need not share one gate: gates names each finger from the left, "t" for a bar
+    above the diffusion, "b" for a bar below it and "d" for a dummy with a contact of its own above it.
+
+    Returns a Mos whose gate is the top bar's m1 (None without "t"), with lower for the bottom bar's m1 and pads
+    for the li of each dummy contact. The dummies' contacts are left for the script to tie. A bare row keeps its
+    sources and drains on li, which are then its strips, for a script that puts m1 only where it connects."""
+    fingers = len(gates)
+    length = fingers * l + (fingers + 1) * CONTACTED
+    diff = drawing.box("diff", x, y, x + length, y + w)
+    drawing.box("nsdm" if kind == "n" else "psdm", x - IMPLANT_ENCLOSURE, y - IMPLANT_ENCLOSURE,
+                x + length + IMPLANT_ENCLOSURE, y + w + IMPLANT_ENCLOSURE)
+
+    # each bar clears the ends of the fingers that do not reach it by the poly spacing
+    bar = 2 * 0.08 + LICON
+    top0 = y + w + GATE_EXTENSION + (0.21 if "b" in gates else 0)
+    bottom0 = y - GATE_EXTENSION - bar - (0.21 if set(gates) - {"b"} else 0)
+    places = [x + CONTACTED + finger * (l + CONTACTED) for finger in range(fingers)]
+    for gx, side in zip(places, gates):
+        if side == "b":
+            drawing.box("poly", gx, bottom0, gx + l, y + w + GATE_EXTENSION)
+        else:
+            drawing.box("poly", gx, y - GATE_EXTENSION, gx + l, top0 + (bar if side == "t" else 0))
+    bars = {}
+    for side, bar0 in (("t", top0), ("b", bottom0)):
+        spots = [gx for gx, name in zip(places, gates) if name == side]
+        bars[side] = _gate_bar(drawing, spots[0], spots[-1] + l, bar0) if spots else None
+
+    pads = []
+    for gx, side in zip(places, gates):
+        if side != "d":
+            continue
+        centre = gx + l / 2
+        half = max(l, bar) / 2
+        drawing.box("poly", centre - half, top0, centre + half, top0 + bar)
+        drawing.box("npc", centre - LICON / 2 - 0.1, top0 - 0.02, centre + LICON / 2 + 0.1, top0 + bar + 0.02)
+        drawing.box("licon", centre - LICON / 2, top0 + 0.08, centre + LICON / 2, top0 + 0.08 + LICON)
+        pads.append(drawing.box("li", centre - LICON / 2, top0, centre + LICON / 2, top0 + bar))
+    if pads:
+        # one npc over the top bar and the dummy contacts, which sit closer than the npc spacing
+        spots = [gx for gx, name in zip(places, gates) if name in "td"]
+        drawing.box("npc", spots[0] + l / 2 - max(l, bar) / 2 - 0.02, top0 - 0.02,
+                    spots[-1] + l / 2 + max(l, bar) / 2 + 0.02, top0 + bar + 0.02)
+
+    if lvt:
+        drawing.box("lvtn", places[0] - LVTN_ENCLOSURE, y - LVTN_ENCLOSURE, places[-1] + l + LVTN_ENCLOSURE,
+                    y + w + LVTN_ENCLOSURE)
+
+    strips = []
+    for strip in range(fingers + 1):
+        centre = x + strip * (l + CONTACTED) + CONTACTED / 2
+        cut_array(drawing, "licon", centre - LICON / 2, y + 0.1, centre + LICON / 2, y + w - 0.1)
+        li = drawing.box("li", centre - LICON / 2, y + 0.02, centre + LICON / 2, y + w - 0.02)
+        if bare:
+            strips.append(li)
+            continue
+        cut_array(drawing, "mcon", centre - LICON / 2, y + 0.08, centre + LICON / 2, y + w - 0.08)
+        strips.append(drawing.box("m1", centre - 0.13, y + 0.02, centre + 0.13, y + w - 0.02))
+    row = Mos(strips, bars["t"], diff)
+    row.lower, row.pads = bars["b"], pads
+    return row
 
 
 def tap(drawing, x0, y0, x1, y1, kind="p"):
