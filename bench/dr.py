@@ -53,7 +53,8 @@ def main():
         swept = tuning.sweep(corner, high, f"sweep_{high}")
         for name, target in ends:
             vtune, reached, (freq, gain) = tuning.tune(corner, high, target, f"tune_{name}", swept)
-            runner.simulate(corner, f"noise_{name}", noise_body(high, vtune, f"noise_{name}"), top=False)
+            runner.simulate(corner, f"noise_{name}", noise_body(high, vtune, f"noise_{name}"), top=False,
+                            start=runner.working_point(corner, high))
             spectrum = measure.read_wrdata(corner.folder / f"noise_{name}.txt", 2)
             output_rms = measure.integrated_noise(spectrum[:, 0], spectrum[:, 1], 1e3, 50e6)
             input_rms = output_rms / gain[0]  # differential passband gain from the ac run

@@ -33,7 +33,7 @@ def main():
         runner.figure(f"{name}_pct", distortion.thd(corner, high, vtune, [AMPLITUDE], f"thd_{name}")[0])
 
     # overload in the high range, whose THD is the higher; the nominal run scaled by 2 is the linear reference
-    runner.simulate(corner, "burst", burst_body(1, vtune), top=False)
+    runner.simulate(corner, "burst", burst_body(1, vtune), top=False, start=runner.working_point(corner, 1))
     nominal = measure.read_wrdata(corner.folder / "burst_0.txt", 2)
     overload = measure.read_wrdata(corner.folder / "burst_1.txt", 2)
     recovery = measure.recovery_time(overload[:, 0], overload[:, 1], nominal[:, 0], OVERLOAD * nominal[:, 1], BURST, BAND)

@@ -37,26 +37,63 @@ class Corner:
         return float(self.params.get(name, default))
 
 
-def simulate(corner, name, body, top=True):
-    """Run one deck; return its log. Any ngspice error, a failed measure or an operating point found only by the transient fallback raises."""
+def simulate(corner, name, body, top=True, start=None, fallback=False):
+    """Run one deck; return its log. Any ngspice error, a failed measure or, unless fallback is set, an operating
+    point found only by the transient fallback raises. start is a set of .nodeset lines (working_point)."""
     lines = [f"* dolf {name} at {corner.name}", f'.include "{corner.header}"', f'.include "{corner.netlist}"']
     if top:
         lines.append(f'.include "{ROOT}/spice/dolf.sp"')
     deck = corner.folder / f"{name}.sp"
     overrides = "".join(f".param {name}={value}\n" for name, value in sorted(corner.params.items()))
-    deck.write_text("\n".join(lines) + "\n" + body.strip() + "\n" + overrides + ".end\n")
+    deck.write_text("\n".join(lines) + "\n" + body.strip() + "\n" + overrides + (start or "") + ".end\n")
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (corner.folder / f"{name}.log").write_text(log)
     problems = [line.strip() for line in log.split("\n") if ERRORS.search(line)]
     problems += [line.strip() for line in log.split("\n") if re.search(r"\bfailed!?\s*$", line) and "meas" in line.lower()]
-    if "Transient op started" in log:
+    if "Transient op started" in log and not fallback:
         problems.append("operating point found only by the transient fallback")
     if done.returncode != 0:
         problems.append(f"ngspice exit code {done.returncode}")
     if problems:
         raise SimulationFailed(f"{name} at {corner.name}: {problems[0]} (see {deck.with_suffix('.log')})")
     return log
+
+
+WORKING_POINT_TOLERANCE = 0.05
+_working_points = {}
+
+
+def working_point(corner, high):
+    """.nodeset lines with every node voltage of the filter's working point in one range, at mid VTUNE.
+
+    Newton's method misses the operating point of the extracted op-amp from a cold start at some corners, and ngspice
+    then falls back to a transient op. That fallback is allowed here alone, and its state is checked: the outputs and
+    the summing nodes must sit at the input common mode. The analyses that start from it must converge on their own."""
+    if high not in _working_points:
+        tag = f"working_point_{high}"
+        body = f"""
+.include {ROOT}/bench/fixture.sp
+.param range0={high} range1={high} vtune={(1.1 + corner.vdd) / 2:.4f}
+vinp sigp 0 dc {{vicm}}
+vinn sign 0 dc {{vicm}}
+.control
+op
+print all
+.endc
+"""
+        log = simulate(corner, tag, body, top=False, fallback=True)
+        voltages = {name.lower(): float(value) for name, value in
+                    re.findall(r"(?m)^(\S+) = ([-+]?\d[\d.]*(?:e[-+]?\d+)?)\s*$", log) if "#" not in name}
+        common = corner.param("vicm", 0.6)
+        for node in ("outp", "outn", "xdut.sp", "xdut.sn"):
+            if node not in voltages:
+                raise SimulationFailed(f"{tag}: no voltage printed for {node}")
+            if abs(voltages[node] - common) > WORKING_POINT_TOLERANCE:
+                raise SimulationFailed(f"{tag}: {node} rests at {voltages[node]:.3f} V, not at the input common mode "
+                                       f"{common:g} V, so the op-amp is not at its working point")
+        _working_points[high] = "".join(f".nodeset v({name})={value:.6g}\n" for name, value in voltages.items())
+    return _working_points[high]
 
 
 def measures(log):

@@ -23,7 +23,7 @@ def response(corner, high, vtunes, name):
     """Differential magnitude responses at each VTUNE, from one ngspice run."""
     body = FIXTURE.format(root=runner.ROOT, high=high) + SOURCES
     body += ".control\nset wr_singlescale\n" + "".join(_ac(f"{name}_{n}", v) for n, v in enumerate(vtunes)) + ".endc\n"
-    runner.simulate(corner, name, body, top=False)
+    runner.simulate(corner, name, body, top=False, start=runner.working_point(corner, high))
     curves = []
     for n in range(len(vtunes)):
         data = measure.read_wrdata(corner.folder / f"{name}_{n}.txt", 2)
