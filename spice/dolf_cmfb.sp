@@ -13,10 +13,10 @@ xload DUMP DUMP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=1.16 as=1.16 pd=
 * slow path, an integrating dda that trims the diode current until the output common mode equals the input's
 xstail1 SA PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2.5 uA, a quarter of a pbias unit, slows the trim loop for the common-mode phase margin
 xstail2 SB PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xssense1 MIRROR OUTP SA SA sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ w/l 2 lifts sa, so the pairs stay saturated at ff hot; 32 um2 for the offset
-xsref1 TRIM INP SA SA sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xssense2 MIRROR OUTN SB SB sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsref2 TRIM INN SB SB sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xssense1 MIRROR OUTP SA SA sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ w/l 2 lifts sa, so the pairs stay saturated at ff hot; 32 um2 for the offset
+xsref1 TRIM INP SA SA sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xssense2 MIRROR OUTN SB SB sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xsref2 TRIM INN SB SB sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xmirror MIRROR MIRROR VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=4 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32 $ w/l 8 keeps mirror near 0.5 to 0.65 V
 xmirout TRIM MIRROR VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=4 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
 xsteal CMC TRIM VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ w/l 8 puts trim within 0.1 V of the input common mode, where power-down presets it
