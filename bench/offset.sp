@@ -1,12 +1,14 @@
 dolf offset: output common mode against the input's, and the differential output offset, at dc
 .include fixture.sp
+.param supply0=0 tramp=2u en0=0 ten=2u
 
 vinp sigp 0 dc {vicm}
 vinn sign 0 dc {vicm}
 
 .control
 save outp outn inp inn
-tran 10n 10u
+* from a supply ramp, so no operating point is solved
+tran 10n 10u uic
 meas tran outp_v avg v(outp) from=9u to=10u
 meas tran outn_v avg v(outn) from=9u to=10u
 meas tran inp_v avg v(inp) from=9u to=10u

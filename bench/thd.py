@@ -11,7 +11,7 @@ BAND = 0.002
 
 def burst_body(high, vtune):
     """Four periods of the tone at the nominal and at twice the nominal level, ending on a zero crossing."""
-    runs = "".join(f"alterparam amplitude={amplitude:g}\nreset\ntran 1n {STOP_TIME:g} 0 1n\nwrdata burst_{n}.txt v(outp)-v(outn)\n"
+    runs = "".join(f"alterparam amplitude={amplitude:g}\nreset\ntran {distortion.STEP:g} {STOP_TIME:g} 0 {distortion.STEP:g}\nwrdata burst_{n}.txt v(outp)-v(outn)\n"
                    for n, amplitude in enumerate((AMPLITUDE, OVERLOAD * AMPLITUDE)))
     return f"""
 .include {runner.ROOT}/bench/fixture.sp
@@ -36,7 +36,9 @@ def main():
     runner.simulate(corner, "burst", burst_body(1, vtune), top=False, start=runner.working_point(corner, 1))
     nominal = measure.read_wrdata(corner.folder / "burst_0.txt", 2)
     overload = measure.read_wrdata(corner.folder / "burst_1.txt", 2)
-    recovery = measure.recovery_time(overload[:, 0], overload[:, 1], nominal[:, 0], OVERLOAD * nominal[:, 1], BURST, BAND)
+    # each run against its own final value, so the dc offset of a mismatch sample does not scale with the reference
+    recovery = measure.recovery_time(overload[:, 0], overload[:, 1] - overload[-1, 1], nominal[:, 0],
+                                     OVERLOAD * (nominal[:, 1] - nominal[-1, 1]), BURST, BAND)
     runner.figure("overload_recovery_us", recovery * 1e6)
 
 

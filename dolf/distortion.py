@@ -4,10 +4,11 @@ from . import measure, runner
 
 TONE = 1e6
 PERIODS = 3
+STEP = 2e-9  # 500 points a period; THD moves by under 0.2% of itself against 1 ns
 
 
 def body(high, vtune, amplitudes, tag):
-    runs = "".join(f"alterparam amplitude={amplitude:.6g}\nreset\ntran 1n 6u 0 1n\nwrdata {tag}_{n}.txt v(outp)-v(outn)\n"
+    runs = "".join(f"alterparam amplitude={amplitude:.6g}\nreset\ntran {STEP:g} 6u 0 {STEP:g}\nwrdata {tag}_{n}.txt v(outp)-v(outn)\n"
                    for n, amplitude in enumerate(amplitudes))
     return f"""
 .include {runner.ROOT}/bench/fixture.sp
