@@ -40,3 +40,10 @@ which lifts their common source. Both pairs now keep 0.3 V or more across them a
 cost common-mode phase margin (43 degrees at ff_hot with 10 uA tails and W/L 8 pairs), so its tails went to 5 uA, which
 gives 57.5 degrees. The pairs are 8 um by 4 um, so that mismatch moves the output common mode by at most 2.6 mV over the
 10 samples at tt (offset bench). The output common mode is within 1.1 mV of the input's at every corner.
+
+With the op-amp drawn, its extracted wiring (113 fF on each folding node, 188 fF of n-well under the input pair on
+the tail, and the rest) took the common-mode margin at ff_hot from 57.5 to 50.9 degrees, and no single group of
+capacitors accounted for more than 1.3 degrees of it. The mirror and xsteal then went to W/L 8 and the slow tails to
+2.5 uA. That weakens the trim path and puts TRIM within 0.1 V of the input common mode (0.58 V at ff_hot, 0.69 V at
+ss_cold), where power-down presets it, so the margin is 53.9 degrees with the extracted op-amp and the resistor array,
+and wake-up at ss_cold is no slower (at most 1.16 us with 200 and 400 mV differential).
