@@ -27,6 +27,15 @@ GROUP_GAP = 0.4
 TAP = 0.29
 
 
+def link_gates(d, low, high, link):
+    """Top bars of two split rows joined at the left end, bottom bars at the right end, mirrored about x = 0."""
+    for row in (low, high):
+        d.box("m1", link[0], row.gate[1], row.gate[2], row.gate[3])
+        d.box("m1", row.lower[0], row.lower[1], -link[0], row.lower[3])
+    d.box("m1", link[0], low.gate[1], link[1], high.gate[3])
+    d.box("m1", -link[1], low.lower[1], -link[0], high.lower[3])
+
+
 def length(fingers, l):
     return fingers * l + (fingers + 1) * CONTACTED
 
@@ -180,14 +189,7 @@ def build(path):
         spans[name, "p"] = bus(d, pick(row, roles, "p"), y + 5.6, y + 6.4, FOLD_X[0], FOLD_X[1], "li")
 
     # gate links at the row ends: inp on the top bars at the left, inn on the bottom bars at the right
-    inp_low, inp_high = pair_low.gate, pair_high.gate
-    d.box("m1", link_x[0], inp_low[1], inp_low[2], inp_low[3])
-    d.box("m1", link_x[0], inp_high[1], inp_high[2], inp_high[3])
-    d.box("m1", link_x[0], inp_low[1], link_x[1], inp_high[3])
-    inn_low, inn_high = pair_low.lower, pair_high.lower
-    d.box("m1", inn_low[0], inn_low[1], -link_x[0], inn_low[3])
-    d.box("m1", inn_high[0], inn_high[1], -link_x[0], inn_high[3])
-    d.box("m1", -link_x[1], inn_low[1], -link_x[0], inn_high[3])
+    link_gates(d, pair_low, pair_high, link_x)
     pin_y = (19.45, 19.95)
     via(d, "m1", "m2", link_x[0], pin_y[0], link_x[1], pin_y[1])
     via(d, "m1", "m2", -link_x[1], pin_y[0], -link_x[0], pin_y[1])
@@ -268,14 +270,7 @@ def build(path):
         outs[name, "p"] = bus(d, pick(row, roles, "p"), y + 3.6, y + 4.5, x0=OUT_X[0])
 
     # first stage gates: firstp on the top bars at the left, firstn on the bottom bars at the right
-    fp_low, fp_high = drv_low.gate, drv_high.gate
-    d.box("m1", drv_link[0], fp_low[1], fp_low[2], fp_low[3])
-    d.box("m1", drv_link[0], fp_high[1], fp_high[2], fp_high[3])
-    d.box("m1", drv_link[0], fp_low[1], drv_link[1], fp_high[3])
-    fn_low, fn_high = drv_low.lower, drv_high.lower
-    d.box("m1", fn_low[0], fn_low[1], -drv_link[0], fn_low[3])
-    d.box("m1", fn_high[0], fn_high[1], -drv_link[0], fn_high[3])
-    d.box("m1", -drv_link[1], fn_low[1], -drv_link[0], fn_high[3])
+    link_gates(d, drv_low, drv_high, drv_link)
     stub = (56.8, 57.4)
     via(d, "m1", "m2", drv_link[0], stub[0], drv_link[1], stub[1])
     via(d, "m1", "m2", -drv_link[1], stub[0], -drv_link[0], stub[1])
