@@ -24,7 +24,7 @@ test: deps layout
 	echo "signoff/pending:"; cat signoff/pending; \
 	if [ -n "$$failed" ]; then echo "failed:$$failed" >&2; exit 1; fi
 
-typical: deps
+typical: deps layout
 	signoff sim $(CONFIG) function --corner tt
 	@cat $(RESPONSE_LOG)
 

@@ -60,8 +60,8 @@ The plan was reviewed before design work by reviewers who saw only the requireme
    * - 10
      - Coverage binds on extracted transistors, but the coverage bench runs on schematics only. Parasitics of an interleaved resistor array at OUT, S and X can take the high range's top at ss_hot under 7 MHz with VTUNE already at VDD.
      - high
-     - Not built yet. The rule is in the pending entry coverage_extracted: once the core is drawn, the coverage bench runs on the top cell with all three extracted cells at every corner against the same limits. N keeps 5% over the floor for it.
-     - signoff/pending (coverage_extracted); coverage bench on the schematic meanwhile
+     - The coverage bench runs on the top cell with dolf_opamp, dolf_cmfb and dolf_resistors extracted from their layouts at every corner, against the same four limits. N keeps 5% over the floor for it. The range tops at ss_hot are 4.739 and 7.500 MHz there, and the bottoms at ff_hot 0.536 and 0.873 MHz.
+     - coverage bench in signoff run signoff/dolf.toml (extracted core)
    * - 11
      - An input common mode of 0.65 V, inside the plan's +-50 mV, lowers the overdrive of every channel. At ss_hot the range tops fell to 4.31 and 6.82 MHz on the schematic.
      - high
@@ -70,22 +70,22 @@ The plan was reviewed before design work by reviewers who saw only the requireme
    * - 12
      - The dynamic range at the range bottoms missed 60 dB at ff_hot (59.43 dB low at 2.5 MHz, 59.64 dB high at 4 MHz). A per-device noise summary there gave 179.5 uV at the output, 141 uV from the resistors and 110 uV from the op-amp, of which 66 uV was NMOS flicker noise in the folding sinks, the CMC devices and the NMOS cascodes.
      - high
-     - The folding sinks and the NBIAS unit went to L = 2 um at the same W/L and the tail to 450 uA. The CMFB's slow path, which sat in triode at ff_hot, was resized, and that lowered THD at the range bottoms as well. The op-amp's part at ff_hot is 95 uV (the 60 uV aim is not reached, because NMOS thermal noise at this bias is about 2.5 times 4kT gm), and the dynamic range of the schematic is at least 60.03 dB at every range end and corner (the low range's bottom at ff_cold, where THD sets it). Three attempts are recorded in doc/notes/dynamic_range.rst.
+     - The folding sinks and the NBIAS unit went to L = 2 um at the same W/L and the tail to 450 uA. The CMFB's slow path, which sat in triode at ff_hot, was resized, and that lowered THD at the range bottoms as well. The op-amp's part at ff_hot is 95 uV (the 60 uV aim is not reached, because NMOS thermal noise at this bias is about 2.5 times 4kT gm), and the dynamic range is at least 60.03 dB at every range end and corner, on the schematic and on the extracted core (the low range's bottom at ff_cold, where THD sets it). The 60.5 dB aimed at and the 66 dB stretch row at tt (65.86 dB extracted) are missed and stay in signoff/pending. Three attempts are recorded in doc/notes/dynamic_range.rst.
      - dr bench at every corner; the noise summary in the note
    * - 13
      - The gate feed's THD gain depends on the gate lines' capacitance, which layout sets: 0.754% at ff_cold in the high range with 60 fF, 0.929% with 0.5 pF, 1.096% with 1 pF.
      - high
-     - Each drawn gate line carries at most 0.3 pF of wire capacitance, on high metal, with no grounded shield beside it. The budget is stated in the resistor array's note and checked on its extraction.
+     - Each drawn gate line carries at most 0.3 pF of wire capacitance, on high metal, with no grounded shield beside it. The budget is stated in the resistor array's note and checked on its extraction: VGA 99 fF, VGB 54 fF. THD in the high range at ff_cold is 0.790% on the extracted core.
      - thd bench on the extracted core
    * - 14
      - Coverage after extraction. 0.3 pF at X and 0.15 pF from OUT to S took the range tops at ss_hot to 4.448 and 7.034 MHz, and to 4.372 and 6.919 MHz with a 0.61 V input common mode.
      - high
-     - Budgets of at most 2% of C1 at X (0.18 pF) and 3% of C2 between OUT and S (60 fF) are set in the notes of the resistor array and the op-amp and checked on their extractions.
+     - Budgets of at most 2% of C1 at X (0.18 pF) and 3% of C2 between OUT and S (60 fF) are set in the notes of the resistor array and the op-amp and checked on their extractions (46.9 fF at X, 0 fF from OUT to S). The range tops at ss_hot are 4.739 and 7.500 MHz on the extracted core, 4.657 and 7.377 MHz at 0.61 V, so the resistors' W/L was not set again.
      - coverage rows on the extracted core, both input common modes
    * - 15
      - At enable VGA was kicked from 1.35 to 1.75 V and the differential output swung from -0.35 to +0.48 V before settling at 0.2 V. Wake-up met the row with a 20% margin that the drawn gate lines would take some of.
      - medium
-     - The wakeup bench prints the gate kick and the output's overshoot of its step. The kick comes from the output common mode, which reaches VDD for about 0.1 us when PBIAS turns the output loads on before the first stage holds the drivers (doc/notes/wake_up.rst).
+     - The wakeup bench prints the gate kick and the output's overshoot of its step. The kick comes from the output common mode, which reaches VDD for about 0.1 us when PBIAS turns the output loads on before the first stage holds the drivers (doc/notes/wake_up.rst). On the extracted core VGA moves by at most 0.28 V and wake-up is at most 1.31 us.
      - wakeup bench at every corner and at the crossings
    * - 16
      - The stopband floors near -39 dB at 100 MHz, where feedthrough through the resistor network and the op-amp's falling gain take over from the biquad.
@@ -110,7 +110,7 @@ The plan was reviewed before design work by reviewers who saw only the requireme
    * - 20
      - Wake-up was set by the CMFB's integrator node TRIM climbing from about 6 mV to 0.86 V: 1.78 us at ss_cold with 400 mV differential and a 0.61 V input common mode.
      - medium
-     - The integrator capacitor is split in two halves that power-down presets to the two outputs, and enable joins them, so TRIM starts at the input common mode. Wake-up is at most 1.30 us on the schematic at every corner with 200 and 400 mV differential at 0.59 and 0.61 V.
+     - The integrator capacitor is split in two halves that power-down presets to the two outputs, and enable joins them, so TRIM starts at the input common mode. Wake-up is at most 1.30 us on the schematic and 1.31 us on the extracted core at every corner with 200 and 400 mV differential at 0.59 and 0.61 V.
      - wakeup bench (wakeup_margin, at most 1.6 us) at every corner and at the crossings
 
 Changes after design work
@@ -144,8 +144,8 @@ reviewed as the plan was.
    * - Folding sinks and the NBIAS unit at L = 2 um, tail at 450 uA
      - flicker and thermal noise of the op-amp at the range bottoms (finding 12)
      - dr and stability benches
-   * - CMFB slow path with W/L 4 mirror and steal device, W/L 2 pairs of 32 um2, 5 uA tails, and a split integrator capacitor preset from the outputs in power-down
-     - the slow path sat in triode at ff_hot, and wake-up waited for TRIM (findings 12 and 20)
+   * - CMFB slow path with W/L 2 pairs of 32 um2, and a split integrator capacitor preset from the outputs in power-down; after the op-amp's extraction, mirror and steal device at W/L 8 and 2.5 uA tails
+     - the slow path sat in triode at ff_hot, wake-up waited for TRIM (findings 12 and 20), and the extracted op-amp took the common-mode margin to 50.9 degrees
      - offset, function, stability and wakeup benches
    * - ENB ports on the op-amp and the CMFB; the bias block exports ENB
      - power-down isolation of the input pins and the integrator preset (findings 18 and 20)

@@ -115,5 +115,76 @@ and 0.61 V. Coverage is given at the input common mode of 0.6 V.
 
 THD with the input common mode at 0.59 V moved by at most 0.01 percentage points, the 2x overload recovered within
 2 mV in 0.22 to 0.24 us, and the input pins drew under 0.01 uA in power-down at every crossing. No block stopped working
-or missed a row there, so no crossing is kept as a row of signoff/dolf.toml. The crossings were not run on the
-extracted core.
+or missed a row there, so no crossing is kept as a row of signoff/dolf.toml.
+
+Extracted core
+--------------
+
+``make crossings`` was run again with dolf_opamp, dolf_cmfb and dolf_resistors extracted from their layouts, which the
+configuration's layout keys select (22 minutes of wall time on 8 cores). Every row held at every crossing (108 row
+checks, none missed).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Low range (MHz)
+     - High range (MHz)
+     - THD low / high
+     - Phase margin, differential / common mode
+     - Wake-up
+     - Bias current
+     - Supply power
+   * - ss_cold_low_rc
+     - 0.024 to 11.90
+     - 0.039 to 18.63
+     - 0.42 / 0.74%
+     - 79.9 / 59.6 degrees
+     - 1.06 us
+     - 10.3 uA
+     - 1.969 mW
+   * - ss_hot_low_rc
+     - 0.296 to 6.08
+     - 0.483 to 9.65
+     - 0.10 / 0.33%
+     - 81.3 / 58.0 degrees
+     - 0.92 us
+     - 14.8 uA
+     - 2.075 mW
+   * - ff_hot_low_vdd
+     - 0.471 to 5.81
+     - 0.767 to 9.24
+     - 0.24 / 0.48%
+     - 93.9 / 55.8 degrees
+     - 1.31 us
+     - 11.9 uA
+     - 2.055 mW
+   * - ff_cold_high_rc
+     - 0.069 to 13.17
+     - 0.113 to 19.84
+     - 0.34 / 0.55%
+     - 70.5 / 68.2 degrees
+     - 1.21 us
+     - 7.3 uA
+     - 2.202 mW
+   * - tt_low_vdd
+     - 0.149 to 8.06
+     - 0.243 to 12.62
+     - 0.18 / 0.41%
+     - 87.4 / 62.4 degrees
+     - 1.19 us
+     - 9.9 uA
+     - 2.001 mW
+   * - tt_high_vdd
+     - 0.149 to 10.21
+     - 0.243 to 15.75
+     - 0.17 / 0.40%
+     - 87.3 / 64.7 degrees
+     - 1.20 us
+     - 10.2 uA
+     - 2.261 mW
+
+THD with the input common mode at 0.59 V moved by at most 0.02 percentage points, the 2x overload recovered within
+2 mV in 0.22 to 0.24 us, and the input pins drew under 0.02 uA in power-down at every crossing. The lowest common-mode
+margin, 55.8 degrees, is at ff_hot_low_vdd, and fast hot transistors set it on the locked corners too (54.4 degrees at
+ff_hot).

@@ -66,46 +66,48 @@ Result
 The circuit as it stands (sinks and NBIAS unit at L = 2 um, tail at 450 uA, CMFB repaired) gives 171.7 uV at the output
 at ff_hot, 142.9 uV from the resistors and 95.1 uV from the op-amp. The op-amp's part misses the 60 uV aimed at: with
 every NMOS flicker part removed it would still be about 88 uV, because the sinks' thermal noise is tied to the folding
-node's headroom at ss_cold and the tail's current to the power limit. Supply power at tt is 2.154 mW.
+node's headroom at ss_cold and the tail's current to the power limit. Supply power at tt is 2.154 mW on the schematic
+and 2.131 mW on the extracted core.
 
-The dynamic range of the schematic is at least 60.03 dB at every range end and corner (the low range's bottom at
-ff_cold, where THD and not noise sets it: 122 uV at the output, 108 uV of it from the resistors) and 65.99 dB at tt,
-0.01 dB short of the 66 dB stretch row. The four figures per corner, from
-``signoff sim signoff/dolf.toml dr --corner CORNER``:
+The dynamic range is at least 60.03 dB at every range end and corner, on the schematic and on the extracted core alike,
+and in both it is the low range's bottom at ff_cold that binds. THD sets it there, not noise: THD at 1 MHz reaches 1% at
+88 mV peak per side, while the input-referred noise is 123 uV (108 uV of it from the resistors in the schematic's noise
+summary). The 60.5 dB aimed at for the range bottoms and the 66 dB stretch row at tt are both missed after the three
+attempts above, and both stay in signoff/pending with these figures.
+
+The four figures per corner, low range at 2.5 and 4.5 MHz, high range at 4 and 7 MHz. The schematic's come from
+``signoff sim signoff/dolf.toml dr --corner CORNER --schematic``, the extracted core's (dolf_opamp, dolf_cmfb and
+dolf_resistors from their layouts, capacitance only) from ``signoff run signoff/dolf.toml``.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - low, 2.5 MHz
-     - low, 4.5 MHz
-     - high, 4 MHz
-     - high, 7 MHz
+     - schematic (dB)
+     - extracted core (dB)
    * - tt
-     - 65.99 dB
-     - 72.29 dB
-     - 69.08 dB
-     - 71.92 dB
+     - 65.99 / 72.29 / 69.08 / 71.92
+     - 65.86 / 72.27 / 69.52 / 71.90
    * - ss_hot
-     - 68.80 dB
-     - 71.35 dB
-     - 71.17 dB
-     - 71.00 dB
+     - 68.80 / 71.35 / 71.17 / 71.00
+     - 68.15 / 71.32 / 71.15 / 70.98
    * - ss_cold
-     - 65.22 dB
-     - 66.27 dB
-     - 66.16 dB
-     - 66.82 dB
+     - 65.22 / 66.27 / 66.16 / 66.82
+     - 65.28 / 66.56 / 66.41 / 66.96
    * - ff_hot
-     - 60.40 dB
-     - 70.09 dB
-     - 61.97 dB
-     - 68.90 dB
+     - 60.40 / 70.09 / 61.97 / 68.90
+     - 60.13 / 69.97 / 61.81 / 68.33
    * - ff_cold
-     - 60.03 dB
-     - 71.77 dB
-     - 62.86 dB
-     - 71.47 dB
+     - 60.03 / 71.77 / 62.86 / 71.47
+     - 60.03 / 71.92 / 63.43 / 71.22
+
+The schematic column predates the last CMFB change (trim mirror at W/L 8, doc/notes/cmfb_offset.rst), which the
+extracted column includes.
+
+Since THD binds at ff_cold, a few changes aimed at it were tried there on copies of the schematic with the thd
+bench, and none was kept. A stronger CMFB slow path lowered THD at the low range's bottom by about 4% but left the
+common-mode phase margin near 53 degrees. Class-A outputs at 300 uA made no visible difference. Folding sinks at
+L = 4 um and resistors at L = 12 um (W/L set again from the coverage floor) both raised THD.
 
 A sweep of the gate feed at ff_cold (44, 55 and 66 um of res_high_po) moved THD at the low range's bottom by under 2%,
 so the feed stays at 40 kohm.

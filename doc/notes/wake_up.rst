@@ -22,7 +22,8 @@ Fix
 The integrator capacitor is two 3 pF halves. In power-down one is preset to OUTP and the other to OUTN, and at enable a
 switch joins them, so TRIM starts at the input common mode whatever the differential input. Wake-up is at most 1.30 us
 on the schematic at every corner, with 200 and 400 mV differential at 0.59 and 0.61 V (row wakeup_margin, at most
-1.6 us).
+1.6 us). On the extracted core (``signoff run signoff/dolf.toml``) it is at most 1.31 us, at ff_hot with 200 mV
+differential and 0.61 V, and 1.28 us with the bench's own input.
 
 The enable kick
 ---------------
@@ -30,5 +31,6 @@ The enable kick
 The wakeup bench prints the excursion of VGA and VGB and the output's overshoot of its step. At enable PBIAS turns the
 output loads on about 0.3 us after EN, before the folding sinks and cascodes hold the drivers' gates, so both outputs
 rise to VDD for about 0.1 us and their common mode pulls the channels, and with them the gate lines that follow the
-channel common mode through the gate feed. VGA moves by 0.14 to 0.28 V and the output overshoots its step by 16 to 68%,
+channel common mode through the gate feed. On the extracted core VGA moves by 0.10 to 0.28 V (largest at ff_hot),
+VGB by at most 1.1 mV, and the output overshoots its step by 13 to 83% (largest at ss_cold with 400 mV differential),
 and both settle within the wake-up figures above.

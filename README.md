@@ -42,47 +42,56 @@ X would otherwise cause (doc/notes/distortion.rst).
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from `signoff run signoff/dolf.toml` over the
-five locked corners (tt; ss at 1.71 V and ff at 1.89 V, each at -40 and 125 C, with passives at the matching extreme)
-and 10 fixed-seed mismatch samples at tt for THD. The worst corner is given.
+The core (dolf_opamp, dolf_cmfb and dolf_resistors) is drawn in klayout.db scripts under layout/, and every figure
+below comes from `signoff run signoff/dolf.toml` with those three cells extracted from their layouts (capacitance only)
+and the bias and range switch cells from their schematics. signoff's table says "on the schematic" for these rows,
+because two cells of the top are not drawn. The run covers the five locked corners (tt; ss at 1.71 V and ff at 1.89 V,
+each at -40 and 125 C, with passives at the matching extreme) and 10 fixed-seed mismatch samples. The worst corner is
+given.
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
-| passband gain at 1 MHz, low range at 4 MHz | -0.5 to 0.5 dB | 0.171 dB | ff_hot | met |
-| stopband, 20 MHz against 1 MHz | at least 24 dB | 29.0 dB | ff_cold | met |
-| low range at VTUNE = 1.1 V / VDD | at most 2.5 / at least 4.5 MHz | 0.544 / 4.72 MHz | ff_hot / ss_hot | met |
-| high range at VTUNE = 1.1 V / VDD | at most 4 / at least 7 MHz | 0.888 / 7.43 MHz | ff_hot / ss_hot | met |
-| range tops with the input common mode at 0.61 V | at least 4.5 / 7 MHz | 4.64 / 7.31 MHz | ss_hot | met |
-| peaking at the four range ends | at most 1 dB | 0.618 dB (high, 7 MHz) | ff_hot | met |
-| THD, 1 MHz, 400 mVpp, low / high range at 4 MHz | at most 1% | 0.389% / 0.754% | ss_cold / ff_cold | met |
-| THD, 10 mismatch samples, low / high | at most 1% | 0.187% / 0.411% | tt | met |
-| dynamic range, low range at 2.5 / 4.5 MHz | at least 60 dB | 59.43 / 63.88 dB | ff_hot | 2.5 MHz missed |
-| dynamic range, high range at 4 / 7 MHz | at least 60 dB | 59.64 / 64.69 dB | ff_hot | 4 MHz missed |
-| dynamic range at tt (stretch) | at least 66 dB | 65.60 dB | tt | missed |
-| supply power, enabled and idle | at most 2.4 mW | 1.963 mW | tt | met |
-| power-down current (stretch) | at most 5 uA | 0.015 uA | ff_hot | met |
-| wake-up to 1% | at most 2 us | 1.40 us | ss_cold | met |
-| differential / common-mode phase margin | at least 50 degrees | 80.4 / 58.6 degrees | ss_cold / ff_hot | met |
+| passband gain at 1 MHz, low range at 4 MHz | -0.5 to 0.5 dB | 0.182 dB | ff_cold | met |
+| stopband, 20 MHz against 1 MHz | at least 24 dB | 29.1 dB | ff_cold | met |
+| low range at VTUNE = 1.1 V / VDD | at most 2.5 / at least 4.5 MHz | 0.536 / 4.739 MHz | ff_hot / ss_hot | met |
+| high range at VTUNE = 1.1 V / VDD | at most 4 / at least 7 MHz | 0.873 / 7.500 MHz | ff_hot / ss_hot | met |
+| range tops with the input common mode at 0.61 V | at least 4.5 / 7 MHz | 4.657 / 7.377 MHz | ss_hot | met |
+| low range top, 10 mismatch samples | at least 4.5 MHz | 4.697 MHz | ss_hot | met |
+| peaking at the four range ends | at most 1 dB | 0.711 dB (high, 7 MHz) | ff_hot | met |
+| THD, 1 MHz, 400 mVpp, low / high range at 4 MHz | at most 1% | 0.407% / 0.790% | ss_cold / ff_cold | met |
+| THD with the input common mode at 0.59 V, low / high | at most 1% | 0.369% / 0.788% | ff_cold | met |
+| THD, 10 mismatch samples, low / high | at most 1% | 0.257% / 0.492% | tt | met |
+| dynamic range, low range at 2.5 / 4.5 MHz | at least 60 dB | 60.03 / 66.56 dB | ff_cold / ss_cold | met |
+| dynamic range, high range at 4 / 7 MHz | at least 60 dB | 61.81 / 66.96 dB | ff_hot / ss_cold | met |
+| dynamic range at tt (stretch) | at least 66 dB | 65.86 dB | tt | missed |
+| supply power, enabled and idle | at most 2.4 mW | 2.131 mW | tt | met |
+| power-down current (stretch) | at most 5 uA | 0.31 uA | ff_hot | met |
+| INP plus INN current in power-down | at most 1 uA | 0.012 uA | ff_hot | met |
+| wake-up to 1% | at most 2 us | 1.28 us | ff_hot | met |
+| wake-up at 200 and 400 mV differential, 0.59 and 0.61 V | at most 1.6 us | 1.31 us | ff_hot | met |
+| output common mode minus the input's / over mismatch | -5 to 5 mV | 1.54 / 4.95 mV | ff_hot / tt | met |
+| differential / common-mode phase margin | at least 50 degrees | 66.9 / 54.4 degrees | ss_cold / ff_hot | met |
 | beta-multiplier current after start-up | at least 5 uA | 7.27 uA | ss_cold | met |
 | model against transistors | at most 3% | not built | | pending |
 
-The rows not met, and every part not built yet (the model, the drawn core and the faults that go with them), are listed
-in signoff/pending, which CI prints. The datasheet is doc/datasheet.rst, and doc/design_review.rst keeps the review of
-the plan.
+Each drawn cell has its own configuration (signoff/dolf_opamp.toml, dolf_cmfb.toml, dolf_resistors.toml) with DRC in
+KLayout and Magic, LVS in netgen, its parasitic budgets and one short row on the cell alone. The rows and aims not met,
+and every part not built yet (the model and its fault), are listed in signoff/pending, which CI prints. The datasheet
+is doc/datasheet.rst, doc/design_review.rst keeps the review of the plan and of the first circuit, and doc/notes holds
+a note for each design failure and each drawn cell.
 
 ## Use
 
 The project needs the `signoff` command installed on the machine, with ngspice and the SKY130 kit under `PDK_ROOT`.
-Only a run whose last line is `SIGNOFF PASS` is signed off. Today's last line is `SIGNOFF OPEN`, because the rows and
-parts in signoff/pending are open.
+Only a run whose last line is `SIGNOFF PASS` is signed off. The filter's last line is `SIGNOFF OPEN`, because of the
+rows and parts in signoff/pending, and each drawn cell's is `SIGNOFF PASS`. On a fresh machine two commands are enough:
 
-    make setup      # Python packages (numpy, scipy, pytest, matplotlib)
-    make typical    # the whole filter at the typical corner: gain, stopband and output common mode, then its log
-    make test       # pytest, then signoff run signoff/dolf.toml, then signoff/pending
+    make typical    # installs what is missing, then the whole filter at tt: gain, stopband and output common mode
+    make test       # installs what is missing, draws the core, pytest, signoff run on every signoff/*.toml, pending
 
-`make test` is what CI runs (`.ci/run` installs what is missing first). `make plots` remakes doc/response_tt.png and
-doc/tuning_tt.png from the peaking bench at tt. On this machine (8 cores) `.ci/run` in a clean clone took
-3 min 1 s of wall time, of which `make test` took 2 min 59 s.
+`make test` is what CI runs (`.ci/run`). `make layout` writes build/gds/CELL.gds from layout/CELL.py, `make plots`
+remakes the response, tuning and layout pictures in doc/, and `make crossings` runs the crossing corners outside CI
+(doc/notes/crossings.rst). There is no clocked logic in the filter. CI_WALL_TIME
 
 ## Layout of the repository
 
@@ -91,6 +100,8 @@ doc/tuning_tt.png from the peaking bench at tt. On this machine (8 cores) `.ci/r
 | spice/ | one subcircuit a file: the top cell dolf and the leaf cells |
 | bench/ | ngspice decks and command benches, named as the sign-off benches, and the shared fixture |
 | dolf/ | measurements (f-3dB, peaking, THD by FFT, integrated noise, settling), the deck runner, VTUNE search |
-| signoff/ | dolf.toml, the copy of the locked limits, pending |
+| signoff/ | dolf.toml, one configuration a drawn cell, the copy of the locked limits, pending |
 | tests/ | pytest cases; cases/ holds inputs written here, faults/ the planted patches |
+| layout/ | one klayout.db script a drawn cell and the device-drawing module |
+| crossings/ | the crossing corners, kept outside signoff/ so that CI does not run them |
 | doc/ | datasheet, design review, design notes, plots |
