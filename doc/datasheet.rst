@@ -62,8 +62,8 @@ corners). The settling of a VTUNE step has not been simulated.
 The op-amp is a PMOS-input folded cascode (pair pfet_01v8_lvt, n-well on the common source) with NMOS common-source
 class-A outputs, Miller capacitors of 2.74 pF and 970 ohm nulling resistors. The CMFB compares OUTP with INP and OUTN
 with INN. A fast diode-loaded DDA sets CMC, and a slow integrating DDA trims it until the output common mode equals the
-input's within 1.6 mV (5 mV over mismatch). The bias block mirrors the 10 uA IBIAS current into NBIAS and PBIAS and makes the cascode gates
-from a beta multiplier with start-up.
+input's within 1.6 mV (5 mV over mismatch). The bias block mirrors the 10 uA IBIAS current into NBIAS and PBIAS and
+makes the cascode gates from a beta multiplier with start-up.
 
 EN low pulls every bias line to its rail, opens the IBIAS diode and stops the beta multiplier. ENB holds the class-A
 drivers off, so the outputs float near the input common mode and the input pins draw under 0.02 uA. The tuning state

@@ -40,6 +40,10 @@ which lifts their common source. Both pairs now keep 0.3 V or more across them a
 cost common-mode phase margin (43 degrees at ff_hot with 10 uA tails and W/L 8 pairs), so its tails went to 5 uA, which
 gives 57.5 degrees. The pairs are 8 um by 4 um, so that mismatch moves the output common mode by at most 2.6 mV over the
 10 samples at tt (offset bench). The output common mode is within 1.1 mV of the input's at every corner.
+On the extracted core the same 10 seeds give -2.16 to 4.95 mV (sample 4), against the row's 5 mV. The extracted
+netlist has other device instances (each finger its own device, in another order), so a seed draws other values there,
+and the two runs are samples of the same spread rather than the same circuits. The output common mode is within 1.54 mV of the input's at every corner on
+the extracted core (``signoff run signoff/dolf.toml``, offset bench).
 
 With the op-amp drawn, its extracted wiring (113 fF on each folding node, 188 fF of n-well under the input pair on
 the tail, and the rest) took the common-mode margin at ff_hot from 57.5 to 50.9 degrees, and no single group of

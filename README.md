@@ -91,7 +91,8 @@ rows and parts in signoff/pending, and each drawn cell's is `SIGNOFF PASS`. On a
 
 `make test` is what CI runs (`.ci/run`). `make layout` writes build/gds/CELL.gds from layout/CELL.py, `make plots`
 remakes the response, tuning and layout pictures in doc/, and `make crossings` runs the crossing corners outside CI
-(doc/notes/crossings.rst). There is no clocked logic in the filter. CI_WALL_TIME
+(doc/notes/crossings.rst). There is no clocked logic in the filter. On this machine (8 cores) `.ci/run` in a clean clone with an empty HOME
+passed, and its `make test` took 14 min 53 s of wall time, 14 min 4 s of it in the filter's sign-off.
 
 ## Layout of the repository
 
