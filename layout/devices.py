@@ -140,11 +140,16 @@ class Mos:
         return self.strips[parity::2]
 
 
+def row_length(fingers, l):
+    """Diffusion length of a row of fingers with a contacted strip at each end and between every two."""
+    return fingers * l + (fingers + 1) * CONTACTED
+
+
 def mos(drawing, x, y, w, l, fingers, kind="n", lvt=False, gate_side="top"):
     """A row of gate fingers on one diffusion, lower left corner of the diffusion at (x, y). w is per finger.
 
     Implants and lvtn are drawn; the well and the taps belong to the script, because neighbours share them."""
-    length = fingers * l + (fingers + 1) * CONTACTED
+    length = row_length(fingers, l)
     diff = drawing.box("diff", x, y, x + length, y + w)
     drawing.box("nsdm" if kind == "n" else "psdm", x - IMPLANT_ENCLOSURE, y - IMPLANT_ENCLOSURE,
                 x + length + IMPLANT_ENCLOSURE, y + w + IMPLANT_ENCLOSURE)
@@ -187,7 +192,7 @@ def mos_split(drawing, x, y, w, l, gates, kind="n", lvt=False, bare=False):
     for the li of each dummy contact. The dummies' contacts are left for the script to tie. A bare row keeps its
     sources and drains on li, which are then its strips, for a script that puts m1 only where it connects."""
     fingers = len(gates)
-    length = fingers * l + (fingers + 1) * CONTACTED
+    length = row_length(fingers, l)
     diff = drawing.box("diff", x, y, x + length, y + w)
     drawing.box("nsdm" if kind == "n" else "psdm", x - IMPLANT_ENCLOSURE, y - IMPLANT_ENCLOSURE,
                 x + length + IMPLANT_ENCLOSURE, y + w + IMPLANT_ENCLOSURE)

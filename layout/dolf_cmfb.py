@@ -6,15 +6,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import klayout.db as db
 
 from devices import CONTACTED, GATE_EXTENSION, Drawing, cut_array, mim, mos, mos_split, nwell, snap, tap, via
+from devices import row_length
+from devices import IMPLANT_ENCLOSURE as IMPLANT, LVTN_ENCLOSURE as LVTN, NWELL_ENCLOSURE as WELL_MARGIN
 
 CELL = "dolf_cmfb"
 
 DIFF_GAP = 0.27
 TAP_WIDTH = 0.29
-WELL_MARGIN = 0.18
 WELL_GAP = 1.27
-IMPLANT = 0.125
-LVTN = 0.18
 WIRE = 0.2
 TRACK = 0.14
 CMC_WIRE = 0.14
@@ -92,10 +91,6 @@ class Mirrored:
 
 def pitch(l):
     return l + CONTACTED
-
-
-def row_length(fingers, l):
-    return fingers * l + (fingers + 1) * CONTACTED
 
 
 def strip_x(x0, l, k):

@@ -3,7 +3,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from devices import CONTACTED, Drawing, mim, mos, mos_split, nwell, poly_resistor, tap, tap_ring, via  # noqa: E402
+from devices import Drawing, mim, mos, mos_split, nwell, poly_resistor, row_length, tap, tap_ring, via  # noqa: E402
 
 CELL = "dolf_opamp"
 
@@ -34,10 +34,6 @@ def link_gates(d, low, high, link):
         d.box("m1", row.lower[0], row.lower[1], -link[0], row.lower[3])
     d.box("m1", link[0], low.gate[1], link[1], high.gate[3])
     d.box("m1", -link[1], low.lower[1], -link[0], high.lower[3])
-
-
-def length(fingers, l):
-    return fingers * l + (fingers + 1) * CONTACTED
 
 
 def shared_roles(each):
@@ -116,7 +112,7 @@ def groups(d, y, w, l, kind, gate_side):
 
     Returns the strips of each side by role: s for the outer strips of a unit, d for the shared one."""
     plan = [("p", 1), ("n", 2), ("p", 2), ("n", 2), ("p", 2), ("n", 1)]
-    total = sum(length(n, l) for _, n in plan) + GROUP_GAP * (len(plan) - 1)
+    total = sum(row_length(n, l) for _, n in plan) + GROUP_GAP * (len(plan) - 1)
     x = -total / 2
     found = {(side, role): [] for side in "pn" for role in "sd"}
     bars = []
@@ -129,7 +125,7 @@ def groups(d, y, w, l, kind, gate_side):
             roles = "sd" if index == 0 else "ds"
         for strip, role in zip(row.strips, roles):
             found[(side, role)].append(strip)
-        x += length(n, l) + GROUP_GAP
+        x += row_length(n, l) + GROUP_GAP
     d.box("nsdm" if kind == "n" else "psdm", -total / 2 - 0.125, y - 0.125, total / 2 + 0.125, y + w + 0.125)
     gate = d.box("m1", bars[0][0], bars[0][1], bars[-1][2], bars[0][3])
     return found, gate, total / 2
@@ -140,7 +136,7 @@ def build(path):
 
     # tail well, set low enough that the n tap ring stays clear of the lower inn bar
     base = -0.5
-    tail_half = length(45, 1.0) / 2
+    tail_half = row_length(45, 1.0) / 2
     rail = d.box("m1", VDD_X[0], base, -VDD_X[0], base + 0.8)
     tap(d, -tail_half - 0.15, base + 0.25, tail_half + 0.15, base + 0.54, "n")
     nwell(d, -tail_half - 0.35, base, tail_half + 0.35, base + 9.14)
@@ -150,7 +146,7 @@ def build(path):
     pbias_low = tail.gate
 
     # input well on tail, inside an n tap ring on tail and a p guard ring on VSS
-    pair_half = length(2 + 4 * 21, 0.35) / 2
+    pair_half = row_length(2 + 4 * 21, 0.35) / 2
     link_x = (-pair_half - 0.72, -pair_half - 0.4)
     ring_out = -link_x[0] + 0.14 + 0.03 + TAP + 0.1
     well_out = ring_out + 0.18
@@ -167,7 +163,7 @@ def build(path):
     high_roles, high_gates = pairs_roles(sides, True)
     pair_low = mos_split(d, -pair_half, 11.74, 7.0, 0.35, low_gates, kind="p", lvt=True, bare=True)
     pair_high = mos_split(d, -pair_half, 20.45, 7.0, 0.35, high_gates, kind="p", lvt=True, bare=True)
-    clamp_half = length(16, 0.35) / 2
+    clamp_half = row_length(16, 0.35) / 2
     clamp_roles = shared_roles(8)
     clamp = mos_split(d, -clamp_half, 28.55, 7.0, 0.35, "t" * 16, kind="p", lvt=True, bare=True)
     d.box("lvtn", -pair_half - 0.18, pair_low.diff[1] - 0.18, pair_half + 0.18, 35.55 + 0.18)
@@ -204,13 +200,13 @@ def build(path):
         land(d, TAIL_X, spans[name, "s"][1], spans[name, "s"][3])
 
     # sinks and cmc on the p substrate
-    sink_low_half, sink_high_half = length(24, 2.0) / 2, length(22, 2.0) / 2
+    sink_low_half, sink_high_half = row_length(24, 2.0) / 2, row_length(22, 2.0) / 2
     sink_low_roles, sink_high_roles = shared_roles(12), shared_roles(11)
     sink_low = mos(d, -sink_low_half, 37.41, 4.0, 2.0, 24, gate_side="top")
     sink_high = mos(d, -sink_high_half, 42.6, 4.0, 2.0, 22, gate_side="bottom")
     stretch(d, pick(sink_low, sink_low_roles, "s"), guard_mid[1], 38)
     stretch(d, pick(sink_high, sink_high_roles, "s"), 46, guard[1][3])
-    cmc_half = length(10, 1.0) / 2
+    cmc_half = row_length(10, 1.0) / 2
     cmc_roles = shared_roles(5)
     cmc = mos(d, -cmc_half, 47.46, 2.0, 1.0, 10, gate_side="top")
     stretch(d, pick(cmc, cmc_roles, "s"), guard[1][1], 48)
@@ -242,7 +238,7 @@ def build(path):
     land(d, (-guard_out, -guard_in), 43.0, 44.5, "m1", "m2")
 
     # output drivers in a p tap ring, two rows with the pattern reversed
-    drv_half = length(12, 0.3) / 2
+    drv_half = row_length(12, 0.3) / 2
     drv_link = (-drv_half - 0.62, -drv_half - 0.3)
     ring_in = -drv_link[0] + 0.2
     ring_outer = ring_in + TAP
@@ -286,7 +282,7 @@ def build(path):
     # power-down switches with their own taps, tied to the driver ring
     off_y = 63.57
     off = mos(d, OFF_X, off_y, 0.42, 0.15, 1, gate_side="top")
-    off_n = mos(d, -OFF_X - length(1, 0.15), off_y, 0.42, 0.15, 1, gate_side="top")
+    off_n = mos(d, -OFF_X - row_length(1, 0.15), off_y, 0.42, 0.15, 1, gate_side="top")
     stretch(d, [off.strips[0], off_n.strips[1]], 62.9, off_y + 0.1)
     for sign in (-1, 1):
         x0, x1 = sorted((sign * (-OFF_X + 0.1), sign * (-OFF_X - 0.6)))
@@ -346,7 +342,7 @@ def build(path):
 
     tap(d, -32.4, 78.0, 32.4, 78.0 + TAP, "n")
     vdd_mid = d.box("m1", VDD_X[0], 77.97, -VDD_X[0], 78.32)
-    tops_half = length(10, 1.0) / 2
+    tops_half = row_length(10, 1.0) / 2
     tops_roles = shared_roles(5)
     y = 78.56
     tops = mos(d, -tops_half, y, 8.0, 1.0, 10, kind="p", gate_side="top")
@@ -360,7 +356,7 @@ def build(path):
         via(d, "m2", "m3", TOP_X[0], part["p"][1], TOP_X[1], part["p"][3])
         via(d, "m2", "m3", -TOP_X[1], part["n"][1], -TOP_X[0], part["n"][3])
 
-    loads_half = length(50, 1.0) / 2
+    loads_half = row_length(50, 1.0) / 2
     loads_roles = shared_roles(25)
     y = 87.8
     loads = mos(d, -loads_half, y, 8.0, 1.0, 50, kind="p", gate_side="bottom")

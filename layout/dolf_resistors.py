@@ -4,7 +4,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import devices
-from devices import CONTACTED, GATE_EXTENSION, LICON, IMPLANT_ENCLOSURE
+from devices import CONTACTED, GATE_EXTENSION, LICON, IMPLANT_ENCLOSURE, row_length
 
 # unit finger and finger counts
 UNIT_WIDTH = 2.405
@@ -48,7 +48,7 @@ GATE_NET = {"A": "VGA", "B": "VGB"}
 
 PITCH = UNIT_LENGTH + CONTACTED
 DUMMY_LENGTH = UNIT_LENGTH + 2 * CONTACTED
-ROW_LENGTH = ROW_FINGERS * UNIT_LENGTH + (ROW_FINGERS + 1) * CONTACTED
+ROW_LENGTH = row_length(ROW_FINGERS, UNIT_LENGTH)
 ROW_X = RING_GAP + DUMMY_LENGTH + DUMMY_GAP
 INNER_RIGHT = ROW_X + ROW_LENGTH + DUMMY_GAP + DUMMY_LENGTH + RING_GAP
 
