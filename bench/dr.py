@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from dolf import distortion, measure, runner, tuning
+from dolf import distortion, measure, noise, runner, tuning
 
 ENDS = {0: (("low_bottom", 2.5e6), ("low_top", 4.5e6)), 1: (("high_bottom", 4e6), ("high_top", 7e6))}
 SCAN = (0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4)  # peak per side; 0.4 V takes the outputs from 0.2 to 1.0 V
@@ -10,21 +10,6 @@ LOW_SCAN = (0.025, 0.04, 0.055, 0.07, 0.085)  # only where THD reaches 1% under 
 TARGET_PCT = 1.0
 TOLERANCE = 0.05
 CONFIRMATIONS = 3
-
-
-def noise_body(high, vtune, tag):
-    return f"""
-.include {runner.ROOT}/bench/fixture.sp
-.param range0={high} range1={high} vtune={vtune:.6f}
-vinp sigp 0 dc {{vicm}} ac 0.5
-vinn sign 0 dc {{vicm}} ac -0.5
-.control
-set wr_singlescale
-noise v(outp,outn) vinp dec 20 1k 100meg
-setplot noise1
-wrdata {tag}.txt onoise_spectrum
-.endc
-"""
 
 
 def level(corner, high, vtune, name):
@@ -53,10 +38,7 @@ def main():
         swept = tuning.sweep(corner, high, f"sweep_{high}")
         for name, target in ends:
             vtune, reached, (freq, gain) = tuning.tune(corner, high, target, f"tune_{name}", swept)
-            runner.simulate(corner, f"noise_{name}", noise_body(high, vtune, f"noise_{name}"), top=False,
-                            start=runner.working_point(corner, high))
-            spectrum = measure.read_wrdata(corner.folder / f"noise_{name}.txt", 2)
-            output_rms = measure.integrated_noise(spectrum[:, 0], spectrum[:, 1], 1e3, 50e6)
+            output_rms = noise.output(corner, high, vtune, f"noise_{name}")[2]
             input_rms = output_rms / gain[0]  # differential passband gain from the ac run
 
             amplitude, history = level(corner, high, vtune, name)
