@@ -7,7 +7,7 @@ CROSSING_BENCHES := coverage thd stability wakeup startup power
 RESPONSE_LOG := build/signoff/dolf.sim.function/spec/function/tt/command.log
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup deps test typical plots layout crossings clean
+.PHONY: setup deps test typical plots records layout crossings clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -29,9 +29,15 @@ typical: deps layout
 	@cat $(RESPONSE_LOG)
 
 plots: layout
-	signoff sim $(CONFIG) peaking --corner tt
-	$(PYTHON) doc/plots.py build/signoff/dolf.sim.peaking/spec/peaking/tt doc
+	signoff sim $(CONFIG) model --corner tt
+	signoff sim $(CONFIG) wakeup --corner tt
+	$(PYTHON) doc/plots.py build/signoff/dolf.sim.model/spec/model/tt build/signoff/dolf.sim.wakeup/spec/wakeup/tt doc
 	$(KLAYOUT_PYTHON) doc/layout_plots.py build/gds doc $(DRAWN)
+
+# the model at every corner from its bench, then its long records; the results are committed
+records: deps layout
+	signoff sim $(CONFIG) model
+	$(PYTHON) doc/records.py build/signoff/dolf.sim.model/spec/model records doc
 
 layout: $(DRAWN:%=build/gds/%.gds)
 

@@ -31,7 +31,7 @@ def characterise(corner):
 def transistor_responses(corner, high, vtunes):
     """Complex differential responses of the whole filter at each VTUNE, from one ngspice run."""
     name = f"filter_{high}"
-    runs = "".join(f"alterparam vtune={vtune:.6f}\nreset\nac dec 40 10k 100meg\nwrdata {name}_{n}.txt v(outp)-v(outn)\n"
+    runs = "".join(f"alterparam vtune={vtune:.6f}\nreset\nac dec 40 1k 100meg\nwrdata {name}_{n}.txt v(outp)-v(outn)\n"
                    for n, vtune in enumerate(vtunes))
     body = f"""
 .include {runner.ROOT}/bench/fixture.sp
@@ -106,8 +106,12 @@ def main():
 
     (corner.folder / "model.json").write_text(json.dumps({"corner": corner.name, "vdd": corner.vdd,
                                                           "model": filt.to_dict(), "points": points,
-                                                          "seconds": {"thd_model": model_seconds,
-                                                                      "thd_transistor": transistor_seconds}}, indent=1))
+                                                          "check": {"range": CHECK_RANGE, "vtune": float(vtune),
+                                                                    "amplitude": CHECK_AMPLITUDE,
+                                                                    "q": [q_model, q_transistor],
+                                                                    "noise": [noise_model, noise_transistor],
+                                                                    "thd": [thd_model, thd_transistor],
+                                                                    "seconds": [model_seconds, transistor_seconds]}}, indent=1))
 
 
 if __name__ == "__main__":

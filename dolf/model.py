@@ -40,6 +40,7 @@ class Channel:
     gate: list
     potential: list
     coefficients: list  # [power of vds^2][gate][potential]
+    largest: float = np.inf  # largest swept drain-source step
 
     def _surfaces(self):
         if not hasattr(self, "_splines"):
@@ -48,7 +49,8 @@ class Channel:
 
     def secant(self, vg, v, vds):
         vg, v, vds = np.broadcast_arrays(*(np.asarray(x, dtype=float) for x in (vg, v, vds)))
-        square = vds * vds
+        # beyond the swept steps the secant holds its value at the largest, so the polynomial is never extrapolated
+        square = np.minimum(vds * vds, self.largest ** 2)
         return np.exp(sum(spline.ev(vg, v) * square ** power for power, spline in enumerate(self._surfaces())))
 
     def conductance(self, vg, v):
@@ -180,7 +182,8 @@ class Filter:
         return matrix, a, source
 
     def response(self, freq, vtune, high):
-        """Half-circuit gain from the input to the output, equal to the differential gain."""
+        """Half-circuit gain from INP to the output that R2 and C2 reach (OUTN), -1 at dc. The differential gain
+        from INP - INN to OUTP - OUTN is its negative."""
         matrix, a, source = self._system(freq, vtune, high)
         drive = np.zeros((len(a), 3), dtype=complex)
         drive[:, 0] = source
@@ -188,9 +191,10 @@ class Filter:
         return -a * nodes[:, 2]
 
     def f3db(self, vtune, high):
-        freq = np.logspace(4, 9, 501)
+        """3 dB below the dc gain."""
+        freq = np.logspace(3, 9, 601)
         gain = np.abs(self.response(freq, vtune, high))
-        level = gain[0] / np.sqrt(2)
+        level = abs(self.response([0.01], vtune, high)[0]) / np.sqrt(2)
         below = np.nonzero(gain < level)[0]
         if not len(below):
             raise ModelError("the model's response stays above -3 dB up to 1 GHz")
@@ -327,7 +331,9 @@ def fit_channel(rows, tuning, order=CURVATURE_ORDER):
     counts = np.zeros_like(secant)
     np.add.at(secant, index, current / (vd - vs) / 2)
     np.add.at(counts, index, 1)
-    if np.any(counts != 2):
+    positive = np.zeros_like(secant)
+    np.add.at(positive, index, vd > vs)
+    if np.any(counts != 2) or np.any(positive != 1):
         raise ModelError("block result channel: the rows do not fill a grid of both signs of every step")
     if np.max(secant) <= OFF:
         raise ModelError("block result channel: the resistor never conducts")
@@ -340,7 +346,8 @@ def fit_channel(rows, tuning, order=CURVATURE_ORDER):
     curvature, *_ = np.linalg.lstsq(basis, values[1:] - values[0], rcond=None)
     intercept = values[0] - np.vander(steps[:1] ** 2, order + 1, increasing=True)[:, 1:] @ curvature
     fitted = np.vstack((intercept, curvature))
-    channel = Channel(list(gates), list(potentials), fitted.reshape(order + 1, len(gates), len(potentials)).tolist())
+    channel = Channel(list(gates), list(potentials), fitted.reshape(order + 1, len(gates), len(potentials)).tolist(),
+                      float(steps[-1]))
 
     judged = (vg >= tuning[0] - 1e-9) & (vg <= tuning[1] + 1e-9) & (np.abs(current / (vd - vs)) > 1e-6)
     if not np.any(judged):
@@ -383,9 +390,24 @@ def fit_opamp(response, fit_limit=100e6):
                  list(map(float, freq)), list(map(float, gain.real)), list(map(float, gain.imag)))
 
 
+def _same_length(block, names):
+    lengths = {name: np.size(block[name]) for name in names}
+    if len(set(lengths.values())) != 1:
+        raise ModelError(f"block result lengths differ: {lengths}")
+
+
 def build(blocks, common, temp, source, tuning):
     """The filter model from the block results of one corner (see dolf.blocks)."""
     try:
+        if len(blocks["channel"]) != 2 or len(blocks["capacitance"]) != 2:
+            raise ModelError("block results channel and capacitance need one entry for each range")
+        for caps in blocks["capacitance"]:
+            _same_length(caps, ("gate", "channel", "coupling_a", "coupling_b", "line_a", "line_b"))
+        _same_length(blocks["gate_feed"], ("gate", "feed_a", "feed_b"))
+        _same_length(blocks["opamp"], ("freq", "gain", "input"))
+        _same_length(blocks["opamp"], ("noise_freq", "noise"))
+        if not np.array_equal(blocks["gate_feed"]["gate"], blocks["capacitance"][0]["gate"]):
+            raise ModelError("block results capacitance and gate_feed are not on the same gate voltages")
         low, low_error = fit_channel(blocks["channel"][0], tuning)
         high, high_error = fit_channel(blocks["channel"][1], tuning)
         arrays = {}
@@ -450,6 +472,9 @@ class _Nonlinear:
                 capacitor(end, "ground", (position - coupling) / 2)
                 capacitor(end, 6, coupling / 2)
         capacitor(6, "ground", max(array["line"] - array["coupling"], 0.0) + 1e-15)
+        # 1 fF at each input pin keeps the mass matrix regular where the array carries no capacitance
+        capacitor(0, "ground", 1e-15)
+        capacitor(1, "ground", 1e-15)
         for x, s, out in ((2, 4, "outn"), (3, 5, "outp")):
             capacitor(x, "ground", filt.c1)
             capacitor(s, out, filt.c2)

@@ -72,11 +72,17 @@ given.
 | output common mode minus the input's / over mismatch | -5 to 5 mV | 1.54 / 4.95 mV | ff_hot / tt | met |
 | differential / common-mode phase margin | at least 50 degrees | 66.9 / 54.4 degrees | ss_cold / ff_hot | met |
 | beta-multiplier current after start-up | at least 5 uA | 7.27 uA | ss_cold | met |
-| model against transistors | at most 3% | not built | | pending |
+| model f-3dB against the whole filter on transistors | at most 3% | 0.85% | ff_cold | met |
+
+The model (dolf/model.py, Python with numpy and scipy) gives f0, Q, noise and THD against VTUNE and range from short
+block simulations that its bench runs at each corner on the extracted core. Its f-3dB is within 0.85% of the whole
+filter's on transistors at ten VTUNE points at every corner (model bench). Its THD is an estimate, 59% low to 16% high
+at one point a corner, because it takes the CMFB as ideal (doc/notes/model_distortion.rst). `make records` runs it
+at every corner for the curves that are too long for CI on transistors (records/ and the datasheet).
 
 Each drawn cell has its own configuration (signoff/dolf_opamp.toml, dolf_cmfb.toml, dolf_resistors.toml) with DRC in
-KLayout and Magic, LVS in netgen, its parasitic budgets and one short row on the cell alone. The rows and aims not met,
-and every part not built yet (the model and its fault), are listed in signoff/pending, which CI prints. The datasheet
+KLayout and Magic, LVS in netgen, its parasitic budgets and one short row on the cell alone. The rows and aims not met
+are listed in signoff/pending, which CI prints. The datasheet
 is doc/datasheet.rst, doc/design_review.rst keeps the review of the plan and of the first circuit, and doc/notes holds
 a note for each design failure and each drawn cell.
 
@@ -90,8 +96,11 @@ rows and parts in signoff/pending, and each drawn cell's is `SIGNOFF PASS`. On a
     make test       # installs what is missing, draws the core, pytest, signoff run on every signoff/*.toml, pending
 
 `make test` is what CI runs (`.ci/run`). `make layout` writes build/gds/CELL.gds from layout/CELL.py, `make plots`
-remakes the response, tuning and layout pictures in doc/, and `make crossings` runs the crossing corners outside CI
-(doc/notes/crossings.rst). There is no clocked logic in the filter. On this machine (8 cores) `.ci/run` in a clean clone with an empty HOME
+remakes the response, wake-up and layout pictures in doc/, `make records` builds the model at every corner and writes
+its long records (records/, and the model_*.png plots in doc/), and `make crossings` runs the crossing corners outside
+CI (doc/notes/crossings.rst). The generated records and plots are committed with these generators. There is no
+clocked logic in the specification (a replica tuning loop that sets VTUNE from a reference clock comes later), so
+there is no logic bench, logic flow or logic fault. On this machine (8 cores) `.ci/run` in a clean clone with an empty HOME
 passed, and its `make test` took 14 min 53 s of wall time, 14 min 4 s of it in the filter's sign-off.
 
 ## Layout of the repository
@@ -100,7 +109,8 @@ passed, and its `make test` took 14 min 53 s of wall time, 14 min 4 s of it in t
 |---|---|
 | spice/ | one subcircuit a file: the top cell dolf and the leaf cells |
 | bench/ | ngspice decks and command benches, named as the sign-off benches, and the shared fixture |
-| dolf/ | measurements (f-3dB, peaking, THD by FFT, integrated noise, settling), the deck runner, VTUNE search |
+| dolf/ | measurements (f-3dB, peaking, THD by FFT, integrated noise, settling), the deck runner, VTUNE search, the model and its block simulations |
+| records/ | the model's long records, written by `make records` |
 | signoff/ | dolf.toml, one configuration a drawn cell, the copy of the locked limits, pending |
 | tests/ | pytest cases; cases/ holds inputs written here, faults/ the planted patches |
 | layout/ | one klayout.db script a drawn cell and the device-drawing module |
