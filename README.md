@@ -80,6 +80,12 @@ filter's on transistors at ten VTUNE points at every corner (model bench). Its T
 at one point a corner, because it takes the CMFB as ideal (doc/notes/model_distortion.rst). `make records` runs it
 at every corner for the curves that are too long for CI on transistors (records/ and the datasheet).
 
+Three planted faults, each a patch that signoff applies to a copy (tests/faults), must be caught on every run: the
+range switch's pull-down on VGA instead of VGB (caught by the coverage rows), the NBIAS diode drawn with two units,
+which halves every bias current and the model's op-amp gain-bandwidth (122.6 to 70.2 MHz at tt) and is caught by the
+wake-up row at ff_hot (2.15 us against 2 us), and gate trunks drawn from the wrong row in the resistor array's layout script, which leave most gates floating
+(caught by LVS in signoff/dolf_resistors.toml).
+
 Each drawn cell has its own configuration (signoff/dolf_opamp.toml, dolf_cmfb.toml, dolf_resistors.toml) with DRC in
 KLayout and Magic, LVS in netgen, its parasitic budgets and one short row on the cell alone. The rows and aims not met
 are listed in signoff/pending, which CI prints. The datasheet
