@@ -7,7 +7,7 @@ import time
 
 import numpy as np
 
-from dolf import blocks, distortion, measure, model, noise, runner
+from dolf import blocks, distortion, measure, model, noise, runner, tuning
 
 POINTS = 5
 CHECK_RANGE, CHECK_AMPLITUDE = 1, 0.1
@@ -26,28 +26,6 @@ def characterise(corner):
                "gate_feed": blocks.gate_feed(corner), "capacitors": blocks.capacitors(corner),
                "opamp": blocks.opamp(corner)}
     return model.build(results, corner.param("vicm", 0.6), corner.temp, source_resistance(), (1.1, corner.vdd))
-
-
-def transistor_responses(corner, high, vtunes):
-    """Complex differential responses of the whole filter at each VTUNE, from one ngspice run."""
-    name = f"filter_{high}"
-    runs = "".join(f"alterparam vtune={vtune:.6f}\nreset\nac dec 40 1k 100meg\nwrdata {name}_{n}.txt v(outp)-v(outn)\n"
-                   for n, vtune in enumerate(vtunes))
-    body = f"""
-.include {runner.ROOT}/bench/fixture.sp
-.param range0={high} range1={high}
-vinp sigp 0 dc {{vicm}} ac 0.5
-vinn sign 0 dc {{vicm}} ac -0.5
-.control
-set wr_singlescale
-{runs}.endc
-"""
-    runner.simulate(corner, name, body, top=False, start=runner.working_point(corner, high))
-    curves = []
-    for n in range(len(vtunes)):
-        data = measure.read_wrdata(corner.folder / f"{name}_{n}.txt", 3)
-        curves.append((data[:, 0], data[:, 1] + 1j * data[:, 2]))
-    return curves
 
 
 def transistor_q(freq, response):
@@ -71,7 +49,7 @@ def main():
     points, errors = [], []
     vtunes = np.linspace(1.1, corner.vdd, POINTS)
     for high in (0, 1):
-        for vtune, (freq, response) in zip(vtunes, transistor_responses(corner, high, vtunes)):
+        for vtune, (freq, response) in zip(vtunes, tuning.responses(corner, high, vtunes, f"filter_{high}", start="1k")):
             transistor = measure.f3db(freq, np.abs(response))
             predicted = filt.f3db(vtune, high)
             errors.append(100 * (predicted / transistor - 1))

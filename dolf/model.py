@@ -8,9 +8,11 @@ Each MOSFET resistor is a long channel in triode. Its current is
 where the secant conductance G is the surface that the block simulation sweeps at the corner over gate voltage VG,
 midpoint potential v and drain-source voltage vds. It is even in vds because the channel is symmetric. Its fall with v
 at a fixed gate is the body effect (the body is on VSS), and it carries the corner's temperature and process. The
-small-signal conductance is exp(c0), and the vds terms with the motion of v under the signal make the distortion. The biquad is the multiple-feedback low-pass with R1, R2 and
-R3 of one resistor each, C1 at X, C2 from S to the opposite output, each resistor a uniform RC line of its channel
-capacitance, and the op-amp's differential gain as measured in its loop.
+small-signal conductance is exp(c0), and the vds terms with the motion of v under the signal make the distortion.
+
+The biquad is the multiple-feedback low-pass with R1, R2 and R3 of one resistor each, C1 at X, C2 from S to the
+opposite output, each resistor a uniform RC line of its channel capacitance, and the op-amp's differential gain as
+measured in its loop.
 """
 
 from dataclasses import asdict, dataclass, field
@@ -150,9 +152,6 @@ class Filter:
     def conductances(self, vtune, high):
         return [float(self.channel(high).conductance(vtune, v)) for v in self.potentials()]
 
-    def conductance(self, vtune, high):
-        return float(self.channel(high).conductance(vtune, self.common))
-
     def _lines(self, s, vtune, high):
         """y11 and y12 of R1, R2 and R3, each a uniform RC line."""
         c = self.arrays[high].at(vtune)["channel"] / POSITIONS if self.arrays else 0.0
@@ -190,11 +189,14 @@ class Filter:
         nodes = np.linalg.solve(matrix, drive[..., None])[..., 0]
         return -a * nodes[:, 2]
 
+    def _dc(self, vtune, high):
+        return self.response([0.01], vtune, high)[0]
+
     def f3db(self, vtune, high):
         """3 dB below the dc gain."""
         freq = np.logspace(3, 9, 601)
         gain = np.abs(self.response(freq, vtune, high))
-        level = abs(self.response([0.01], vtune, high)[0]) / np.sqrt(2)
+        level = abs(self._dc(vtune, high)) / np.sqrt(2)
         below = np.nonzero(gain < level)[0]
         if not len(below):
             raise ModelError("the model's response stays above -3 dB up to 1 GHz")
@@ -206,7 +208,7 @@ class Filter:
         """Natural frequency and Q as the frequency where the phase has turned by 90 degrees and the gain there."""
         freq = np.logspace(3, 9, 601)
         response = self.response(freq, vtune, high)
-        dc = self.response([1.0], vtune, high)[0]
+        dc = self._dc(vtune, high)
         turned = np.unwrap(np.angle(response / dc))
         past = np.nonzero(turned < -np.pi / 2)[0]
         if not len(past) or past[0] == 0:
@@ -435,7 +437,8 @@ def build(blocks, common, temp, source, tuning):
 
 
 class _Nonlinear:
-    """The whole differential filter in time: INP, X and S of each half, the gate line and the op-amp's two poles.
+    """The whole differential filter in time: INP, X and S of each half, the gate line and the two states of the
+    op-amp's pole-zero-pole fit.
     Each resistor position carries its channel capacitance, half at each end, split between ground and the gate line.
     In the high range both gate lines are taken as one line of both feeds in parallel."""
 

@@ -14,21 +14,27 @@ REFINEMENTS = 3
 TOLERANCE = 0.005
 
 
-def _ac(tag, vtune):
-    return (f"alterparam vtune={vtune:.6f}\nreset\nac dec 40 10k 100meg\n"
-            f"wrdata {tag}.txt abs(v(outp)-v(outn))\n")
+def _ac(tag, vtune, start):
+    return (f"alterparam vtune={vtune:.6f}\nreset\nac dec 40 {start} 100meg\n"
+            f"wrdata {tag}.txt v(outp)-v(outn)\n")
 
 
-def response(corner, high, vtunes, name):
-    """Differential magnitude responses at each VTUNE, from one ngspice run."""
+def responses(corner, high, vtunes, name, start="10k"):
+    """Complex differential responses at each VTUNE, from one ngspice run."""
     body = FIXTURE.format(root=runner.ROOT, high=high) + SOURCES
-    body += ".control\nset wr_singlescale\n" + "".join(_ac(f"{name}_{n}", v) for n, v in enumerate(vtunes)) + ".endc\n"
+    body += (".control\nset wr_singlescale\n" + "".join(_ac(f"{name}_{n}", v, start) for n, v in enumerate(vtunes))
+             + ".endc\n")
     runner.simulate(corner, name, body, top=False, start=runner.working_point(corner, high))
     curves = []
     for n in range(len(vtunes)):
-        data = measure.read_wrdata(corner.folder / f"{name}_{n}.txt", 2)
-        curves.append((data[:, 0], data[:, 1]))
+        data = measure.read_wrdata(corner.folder / f"{name}_{n}.txt", 3)
+        curves.append((data[:, 0], data[:, 1] + 1j * data[:, 2]))
     return curves
+
+
+def response(corner, high, vtunes, name):
+    """Differential magnitude responses at each VTUNE."""
+    return [(freq, np.abs(value)) for freq, value in responses(corner, high, vtunes, name)]
 
 
 def sweep(corner, high, name):
