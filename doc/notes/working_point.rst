@@ -25,3 +25,7 @@ and checks the result: OUTP, OUTN and both summing nodes must sit within 50 mV o
 voltages then go into the analyses as .nodeset lines, and those analyses must converge without the fallback. The
 response, THD, overload and dynamic range decks start from it. A failed check is a failed bench, so a latched op-amp
 still fails the run.
+
+The model's op-amp block (dolf.blocks.opamp, the op-amp with its bias and CMFB in its loop) met the same start-up
+problem at ff_cold on its first run (``signoff sim signoff/dolf.toml model``). It allows the fallback too and checks
+that the outputs and inputs rest within 50 mV of the input common mode before its ac and .noise runs are used.
