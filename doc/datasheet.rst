@@ -72,7 +72,7 @@ EN low pulls every bias line to its rail, opens the IBIAS diode and stops the be
 drivers off, so the outputs float near the input common mode and the input pins draw under 0.02 uA. The tuning state
 stays on the gates, and the CMFB's integrator capacitor is preset from the outputs. One leg of each divider stays on
 (OUTN and INP, which sit at the same voltage while the filter is off), so the midpoints wake at the right voltage.
-After EN rises the output is within 1% of its final value in at most 1.31 us.
+After EN rises the output is within 1% of its final value within the specification's 2 us (section Characteristics).
 
 Integration
 -----------
@@ -127,8 +127,10 @@ RANGE
 
 EN and power-down
    With EN low the supply draws at most 0.31 uA and the input pins at most 0.02 uA. IBIAS may stay connected. The
-   tuning state stays on the gates, and after EN rises the output settles to 1% within 1.34 us at every corner and at
-   both ends of the input common-mode tolerance, with 200 and 400 mV of differential input.
+   tuning state stays on the gates, and after EN rises the output settles to 1% within the specification's 2 us at
+   every corner and at both ends of the input common-mode tolerance, with 200 and 400 mV of differential input. The
+   wake-up figures in Characteristics come from the netlist with parallel fingers joined. With the fingers apart, as
+   Magic writes them, the output settles later, so allow 2 us after EN before sampling.
 
 Stopband
    The attenuation is 44.4 dB or more at 50 MHz and 51.9 dB or more at 100 MHz, where it falls more slowly than the
@@ -452,7 +454,7 @@ their fixed-seed samples at the corner named, beside the nominal part's rows.
      - uA
 
    * - wake-up
-     - EN to 1%, 200 mV input, low range at 2.5 MHz
+     - EN to 1%, 200 mV input, low range at 2.5 MHz, fingers joined
      - wakeup
      - 0.93
      - 1.00
@@ -460,7 +462,7 @@ their fixed-seed samples at the corner named, beside the nominal part's rows.
      - us
 
    * - wake-up
-     - 200 and 400 mV differential, input common mode 0.59 and 0.61 V
+     - 200 and 400 mV differential, input common mode 0.59 and 0.61 V, fingers joined
      - wakeup
      - 0.87
      -

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who saw only the requirements and the plan. Each row below is a failing case that they showed, how the plan or the circuit answers it, and the bench or run that covers it. Rows 10 and 11 come from a second reading of the plan and the specification. Rows 12 to 20 come from the review of the first circuit, which ran copies of the landed schematic. Rows 21 to 23 and 30 come from a review of the signed-off filter with mismatch at the fast corners (finding 24, on the drawn top, is answered with the whole filter's layout; 25 to 29 belong to the tuning loop). Rows 31 to 36 come from a review of the CMFB with resistive sensing, on copies of its schematic, and row 37 from the first run on the whole filter's extraction.
+The plan was reviewed before design work by reviewers who saw only the requirements and the plan. Each row below is a failing case that they showed, how the plan or the circuit answers it, and the bench or run that covers it. Rows 10 and 11 come from a second reading of the plan and the specification. Rows 12 to 20 come from the review of the first circuit, which ran copies of the landed schematic. Rows 21 to 23 and 30 come from a review of the signed-off filter with mismatch at the fast corners (finding 24, on the drawn top, is answered with the whole filter's layout; 25 to 29 belong to the tuning loop). Rows 31 to 36 come from a review of the CMFB with resistive sensing, on copies of its schematic, and rows 37 and 38 from runs on the whole filter's extraction.
 
 .. list-table::
    :header-rows: 1
@@ -172,6 +172,11 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - low
      - None yet: the row is met with 0.08 percentage points to spare.
      - model bench at every corner (model_cutoff)
+   * - 38
+     - Wake-up settles later with the fingers apart, as Magic writes them, than on the joined netlist behind the datasheet's figures.
+     - low
+     - The datasheet asks users to allow the specification's 2 us.
+     - wakeup rows, joined netlist only
 
 Changes after design work
 -------------------------

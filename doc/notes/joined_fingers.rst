@@ -53,6 +53,8 @@ benches on both netlists at the five corners, nominal part (``signoff sim`` of t
      - 4.702 / 7.411 MHz
      - 4.709 / 7.421 MHz
 
+The wake-up transient is not the same on the two netlists. It settles faster with the fingers joined.
+
 The mismatch samples draw other values on the two netlists, because the instances differ. The output common mode's
 standard deviation over the 30 samples at tt is 1.02 mV with the fingers apart and 0.66 mV with them joined on the
 default seeds, and 0.76 and 0.57 mV (apart) and 0.91 and 0.76 mV (joined) on two further sets of 30 seeds
